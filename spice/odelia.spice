@@ -1,0 +1,60 @@
+* ODELIA: chopper-stabilised, port-swapping instrumentation amplifier, G = 100.
+* Hand-written top level above the xschem leaf cells (build/xschem/odelia_*.spice).
+*
+* Signal path (loop of 3.2 in "Design of a CMOS instrumentation amplifier with programmable power
+* consumption and noise", Pisa, 2011):
+*   inmod (port swapping) -> preamp (two ports) -> Gm1 + C1 (demodulated, CMFB to vcm)
+*   -> Gm2 + C2 (each side compares c1 with its own output) -> two unity-gain buffers -> outp, outn
+*   static divider (G = 1 + 2 R2/R1 = 100) on the outputs, fbmod on its taps -> inmod's feedback inputs.
+* Phases: clk (vddc swing) -> nonov (sg13g2 gates on vddc) -> ph1, ph2 -> two level shifters -> p1,p1b,p2,p2b.
+*   p1 (clk high): ap,an = inp,inn; bp,bn = fbn,fbp; fbp,fbn = tp,tn; Gm1 demodulators straight.
+*   p2 (clk low):  ap,an = fbn,fbp; bp,bn = inn,inp; fbp,fbn = tn,tp; Gm1 demodulators crossed.
+*   Preamp sum v(pop,pon) = A[(ap-an)+(bp-bn)] = +A(vin - beta vout) in p1, -A(vin - beta vout) in p2.
+*   clk held high parks every modulator in p1.
+* vcm (1.5 V) is the divider's middle node k and Gm1's CMFB reference; ibias is 1 uA into odelia_bias.
+*
+* Wire loads: the kit's cparasitic on the nets that run between blocks, estimated from a floor plan
+* of about 400 um x 300 um (roughly 0.1 fF per um of minimum-width metal 2 over substrate).
+.subckt odelia inp inn outp outn vcm ibias clk vdd vddc vss
+* clock phases
+Xnonov clk ph1 ph2 vddc vss odelia_nonov
+Xls1 ph1 p1 p1b vdd vddc vss odelia_ls
+Xls2 ph2 p2 p2b vdd vddc vss odelia_ls
+* bias: 1 uA sunk from each block's ib pin
+Xbias ibias ib_pre ib_gm1 ib_gm2 ib_bufp ib_bufn vss odelia_bias
+* front end: input modulator with port swapping, two-port preamplifier
+Xinmod inp inn fbp fbn ap an bp bn p1 p1b p2 p2b vdd vss odelia_inmod
+Xpre ap an bp bn pop pon ib_pre vdd vss odelia_preamp
+* first integrator: Gm1 demodulates; its CMFB loop is closed here (cmo to cmi)
+Xgm1 pop pon c1p c1n vcm cm1 cm1 ib_gm1 p1 p1b p2 p2b vdd vss odelia_gm1
+* second integrator: port A from C1, port B straight from the outputs
+Xgm2 c1p c1n outp outn c2p c2n ib_gm2 vdd vss odelia_gm2
+* unity-gain output buffers
+Xbufp c2p outp outp ib_bufp vdd vss odelia_buf
+Xbufn c2n outn outn ib_bufn vdd vss odelia_buf
+* static feedback divider, feedback modulator on its taps
+Xdiv outp outn tp tn vcm vss odelia_div
+Xfbmod tp tn fbp fbn p1 p1b p2 p2b vdd vss odelia_fbmod
+* estimated wire loads
+* input pads to inmod (about 500 um each)
+Xwinp inp vss cparasitic c=50f
+Xwinn inn vss cparasitic c=50f
+* inmod to preamp gates (about 150 um)
+Xwap ap vss cparasitic c=15f
+Xwan an vss cparasitic c=15f
+Xwbp bp vss cparasitic c=15f
+Xwbn bn vss cparasitic c=15f
+* divider taps to fbmod to inmod (about 300 um)
+Xwtp tp vss cparasitic c=30f
+Xwtn tn vss cparasitic c=30f
+Xwfbp fbp vss cparasitic c=30f
+Xwfbn fbn vss cparasitic c=30f
+* phase lines to inmod, Gm1 and fbmod (about 1 mm each)
+Xwp1 p1 vss cparasitic c=100f
+Xwp1b p1b vss cparasitic c=100f
+Xwp2 p2 vss cparasitic c=100f
+Xwp2b p2b vss cparasitic c=100f
+* outputs to pads and divider (about 500 um)
+Xwoutp outp vss cparasitic c=50f
+Xwoutn outn vss cparasitic c=50f
+.ends odelia

@@ -1,0 +1,242 @@
+# tcltest cases of meas/odelia_meas.tcl and meas/tran.tcl: signals with a known answer, tight
+# enough to catch a factor of 2, a swapped edge or sign; worst picks in both orders; missing and
+# garbled input, which must fail.
+package require tcltest 2
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas odelia_meas.tcl]
+set cases [file join $root tests cases]
+set pi [expr {acos(-1)}]
+
+proc near {a b tol} { expr {abs($a - $b) <= $tol} }
+
+# --- window_mean, period_means -------------------------------------------------------------
+test mean-sine-1 {a sine with DC 1 averages to 1 over a whole period} -body {
+    set t {}; set y {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set ti [expr {$i * 20e-6 / 400}]
+        lappend t $ti; lappend y [expr {1 + sin(2*$pi*$ti/20e-6)}]
+    }
+    near [odelia_meas::window_mean $t $y 0 20e-6] 1.0 1e-6
+} -result 1
+test mean-half-period {over the first half period the sine's mean is 1 + 2/pi, not 1} -body {
+    set t {}; set y {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set ti [expr {$i * 20e-6 / 4000}]
+        lappend t $ti; lappend y [expr {1 + sin(2*$pi*$ti/20e-6)}]
+    }
+    near [odelia_meas::window_mean $t $y 0 10e-6] [expr {1 + 2/$pi}] 1e-5
+} -result 1
+test mean-ramp-edges {a ramp y = t on an uneven grid, window ends between points} -body {
+    near [odelia_meas::window_mean {0 0.1 0.4 0.45 0.9 1.0} {0 0.1 0.4 0.45 0.9 1.0} 0.25 0.75] 0.5 1e-12
+} -result 1
+test mean-outside {a window past the record's end fails} -body {
+    odelia_meas::window_mean {0 1 2} {0 1 2} 0.5 3
+} -returnCodes error -match glob -result {*outside the record*}
+test mean-backwards {time that runs backwards fails} -body {
+    odelia_meas::window_mean {0 2 1 3} {0 1 2 3} 0 3
+} -returnCodes error -match glob -result {*backwards*}
+test periods-chopped {a chopped square wave of +-1 on a DC of 0.3: each period mean is 0.3} -body {
+    set t {}; set y {}
+    for {set k 0} {$k < 5} {incr k} {
+        set a [expr {$k * 20e-6}]
+        foreach dt {0 9.999e-6 10.001e-6 19.999e-6} v {1.3 1.3 -0.7 -0.7} {
+            lappend t [expr {$a + $dt}]; lappend y $v
+        }
+    }
+    lappend t 100e-6; lappend y 1.3
+    set pm [odelia_meas::period_means $t $y 0 20e-6 100e-6]
+    set ok [expr {[llength $pm] == 10}]
+    foreach {a m} $pm { if {![near $m 0.3 1e-4]} { set ok 0 } }
+    set ok
+} -result 1
+test periods-none {no whole period fails} -body {
+    odelia_meas::period_means {0 1e-6} {0 0} 0 20e-6 1e-6
+} -returnCodes error -match glob -result {*no whole period*}
+
+# --- settle_time ------------------------------------------------------------------------------
+# y = base + step*(1 - exp(-(t - ts)/tau)) after ts; the period means have the closed form
+# step*(1 - tau/P*(exp(-a/tau) - exp(-(a+P)/tau))) for a period starting a after the step.
+proc expsettle {base step tau P} {
+    set k 0
+    set last 0
+    while {$k < 1000} {
+        set a [expr {$k * $P}]
+        set m [expr {1 - $tau/$P*(exp(-$a/$tau) - exp(-($a+$P)/$tau))}]
+        if {abs($m - 1) > 0.005} { set last [expr {$a + $P}] }
+        incr k
+    }
+    return $last
+}
+proc expwave {base step tau P ts tend} {
+    set t {}; set y {}
+    set dt [expr {$P / 40}]
+    set npt [expr {int(round($tend / $dt))}]
+    for {set i 0} {$i <= $npt} {incr i} {
+        set ti [expr {$i * $dt}]
+        lappend t $ti
+        if {$ti <= $ts} { lappend y $base } else {
+            lappend y [expr {$base + $step*(1 - exp(-($ti - $ts)/$tau))}]
+        }
+    }
+    list $t $y
+}
+test settle-rise {an exponential rise: the settling time of its period means} -body {
+    lassign [expwave 0.01 0.2 300e-6 20e-6 1e-3 5e-3] t y
+    set pm [odelia_meas::period_means $t $y 0 20e-6 5e-3]
+    set s [odelia_meas::settle_time $pm 20e-6 1e-3 0.01 0.21 0.005]
+    list [near $s [expsettle 0.01 0.2 300e-6 20e-6] 1e-9] [expr {$s > 1.4e-3 && $s < 1.7e-3}]
+} -result {1 1}
+test settle-fall {the same step downwards settles in the same time} -body {
+    lassign [expwave 0.01 -0.2 300e-6 20e-6 1e-3 5e-3] t y
+    set pm [odelia_meas::period_means $t $y 0 20e-6 5e-3]
+    set s [odelia_meas::settle_time $pm 20e-6 1e-3 0.01 -0.19 0.005]
+    near $s [expsettle 0.01 0.2 300e-6 20e-6] 1e-9
+} -result 1
+test settle-tau2 {twice the time constant: twice the settling time, within one period} -body {
+    lassign [expwave 0 0.2 600e-6 20e-6 1e-3 8e-3] t y
+    set pm [odelia_meas::period_means $t $y 0 20e-6 8e-3]
+    set s [odelia_meas::settle_time $pm 20e-6 1e-3 0 0.2 0.005]
+    near $s [expsettle 0 0.2 600e-6 20e-6] 1e-9
+} -result 1
+test settle-late-excursion {a late excursion outside the band sets the settling time} -body {
+    set pm {0 0 1e-3 0.2 2e-3 0.2 3e-3 0.195 4e-3 0.2}
+    odelia_meas::settle_time $pm 1e-3 1e-3 0 0.2 0.005
+} -result 0.003
+test settle-zero-step {a zero step fails} -body {
+    odelia_meas::settle_time {0 1 1e-3 1} 1e-3 0 1 1 0.005
+} -returnCodes error -match glob -result {*zero*}
+
+# --- pkpk, ripple ---------------------------------------------------------------------------------
+test pkpk-orders {peak-to-peak in both orders and with negative values} -body {
+    list [odelia_meas::pkpk {1 3 2}] [odelia_meas::pkpk {3 1 2}] [odelia_meas::pkpk {-2 0.5 -0.5}]
+} -result {2 2 2.5}
+test pkpk-empty {an empty list fails} -body { odelia_meas::pkpk {} } -returnCodes error -result {pkpk: empty list}
+test ripple-triangle {a triangle of 0.1 peak about 1.5: ripple 0.1, whatever its sign} -body {
+    set t {}; set y {}; set y2 {}
+    for {set k 0} {$k < 4} {incr k} {
+        foreach dt {0 5e-6 10e-6 15e-6} v {0 0.1 0 -0.1} {
+            lappend t [expr {$k*20e-6 + $dt}]; lappend y [expr {1.5 + $v}]; lappend y2 [expr {1.5 - 2*$v}]
+        }
+    }
+    lappend t 80e-6; lappend y 1.5; lappend y2 1.5
+    list [near [odelia_meas::ripple_peak $t $y 0 20e-6 80e-6] 0.1 1e-9] \
+         [near [odelia_meas::ripple_peak $t $y2 0 20e-6 80e-6] 0.2 1e-9]
+} -result {1 1}
+
+# --- phase_margin -----------------------------------------------------------------------------------
+# L = A0 / ((1 + jf/f1)(1 + jf/f2)); with A0 = 1000, f1 = 10 Hz, f2 = 10 kHz the unity-gain
+# frequency solves |L| = 1: fu = 7.862 kHz, PM = 180 - atan(fu/f1) - atan(fu/f2) = 51.8 deg.
+proc twopole {A0 f1 f2} {
+    set f {}; set m {}; set p {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set fi [expr {10 ** (0 + $i * 6.0 / 400)}]
+        lappend f $fi
+        lappend m [expr {20*log10($A0) - 10*log10(1 + ($fi/$f1)**2) - 10*log10(1 + ($fi/$f2)**2)}]
+        lappend p [expr {-(atan($fi/$f1) + atan($fi/$f2)) * 180 / acos(-1)}]
+    }
+    list $f $m $p
+}
+test pm-twopole {two-pole loop: PM 51.8 deg at 7.86 kHz} -body {
+    lassign [twopole 1000 10 10e3] f m p
+    lassign [odelia_meas::phase_margin $f $m $p] pm fu
+    list [near $pm 51.83 0.2] [near $fu 7862 40]
+} -result {1 1}
+test pm-second-pole-lower {the poles swapped in value keep the answer (the loop is the same)} -body {
+    lassign [twopole 1000 10e3 10] f m p
+    lassign [odelia_meas::phase_margin $f $m $p] pm fu
+    near $pm 51.83 0.2
+} -result 1
+test pm-no-crossing {a loop gain that never reaches 1 fails} -body {
+    lassign [twopole 0.5 10 10e3] f m p
+    odelia_meas::phase_margin $f $m $p
+} -returnCodes error -match glob -result {*below 1*}
+test pm-lengths {lists of unequal length fail} -body {
+    odelia_meas::phase_margin {1 2 3} {10 0} {0 -10 -20}
+} -returnCodes error -match glob -result {*differ*}
+
+# --- read_table -------------------------------------------------------------------------------------
+test table-good {a good table reads by column name} -body {
+    set d [odelia_meas::read_table [file join $cases good.dat]]
+    list [dict keys $d] [dict get $d vod]
+} -result {{time vod voc} {1 1 1}}
+test table-garbled {a field that is not a number fails} -body {
+    odelia_meas::read_table [file join $cases garbled.dat]
+} -returnCodes error -match glob -result {*'abc' is not a number*}
+test table-short-row {a row with a missing field fails} -body {
+    odelia_meas::read_table [file join $cases short_row.dat]
+} -returnCodes error -match glob -result {*line 3 has 2 fields*}
+test table-no-header {a table with no header fails} -body {
+    odelia_meas::read_table [file join $cases no_header.dat]
+} -returnCodes error -match glob -result {*no header*}
+test table-missing {a missing file fails} -body {
+    odelia_meas::read_table [file join $cases nothing_here.dat]
+} -returnCodes error -match glob -result {*cannot read*}
+
+# --- meas/tran.tcl end to end -------------------------------------------------------------------------
+# A synthetic record: zero reading 10 mV (an offset of 100 uV), a step of 200 mV with a 300 us time
+# constant at 2.5 ms, a +-1 mV chopper square wave, 21 uA, CM 1.5 V, taps at beta times the output
+# (the square wave's edges are linear over one 0.125 us sample, so its half-period means are 1.25% short).
+proc write_tran {file {drop {}}} {
+    set cols {time vod voc idd vtap}
+    set fh [open $file w]
+    puts $fh [join [lsearch -all -inline -not -exact $cols $drop] " "]
+    for {set i 0} {$i <= 6000 * 8} {incr i} {
+        set t [expr {$i * 0.125e-6 * 1}]
+        set ph [expr {fmod($t, 20e-6) < 10e-6 ? 1e-3 : -1e-3}]
+        set v [expr {0.01 + ($t > 2.5e-3 ? 0.2*(1 - exp(-($t - 2.5e-3)/300e-6)) : 0) + $ph}]
+        set row [dict create time $t vod $v voc 1.5 idd 21e-6 vtap [expr {0.01*$v}]]
+        set out {}
+        foreach c $cols { if {$c ne $drop} { lappend out [dict get $row $c] } }
+        puts $fh [join $out " "]
+    }
+    close $fh
+}
+set tmp [file join [pwd] build tests]
+file mkdir $tmp
+test tran-known {tran.tcl on a known record: gain 100, 21 uA, ripple 1 mV, taps 2.1 mV stepping -20 uV} -body {
+    set f [file join $tmp tran_known.dat]
+    write_tran $f
+    set out [exec tclsh [file join $root meas tran.tcl] $f]
+    set r {}
+    foreach {all n v} [regexp -all -inline -line {^(\S+) = (\S+)$} $out] { dict set r $n $v }
+    list [near [dict get $r gain_vv] [expr {100*(1 - 0.3*(exp(-2.5/0.3) - exp(-3.5/0.3)))}] 0.002] \
+         [near [dict get $r idd_ua] 21 1e-6] [near [dict get $r ripple_mv] 1.0 0.01] \
+         [near [dict get $r zero_mv] 10 0.01] [expr {[dict get $r settle_ms] > 1.4 && [dict get $r settle_ms] < 1.7}] \
+         [near [dict get $r tap_step_uv] -20 0.5] [near [dict get $r tap_uv] 2100 0.5]
+} -result {1 1 1 1 1 1 1}
+test tran-missing-column {a record without the tap column fails} -body {
+    set f [file join $tmp tran_notap.dat]
+    write_tran $f vtap
+    exec tclsh [file join $root meas tran.tcl] $f
+} -returnCodes error -match glob -result {*column vtap is missing*}
+test tran-no-file {no record fails} -body {
+    exec tclsh [file join $root meas tran.tcl] [file join $tmp nothing.dat]
+} -returnCodes error -match glob -result {*cannot read*}
+
+# --- meas/noise.tcl ------------------------------------------------------------------------------------
+# tests/cases/noise_known: closed-loop gain 100 at 100 Hz; a preamp device with thermal 1e-13 and
+# flicker 2e-13 V^2/Hz at the output at 100 Hz, flicker/thermal 0.1 at 50 kHz; a Gm2 device of
+# 1e-13 at 100 Hz. front = 1e-13*1.1/1e4 -> 3.317 nV/rtHz, back = 1e-13/1e4 -> 3.162, floor 4.583.
+proc noise_figs {dir} {
+    set out [exec tclsh [file join $::root meas noise.tcl] $dir]
+    set r {}
+    foreach {all n v} [regexp -all -inline -line {^(\S+) = (\S+)$} $out] { dict set r $n $v }
+    return $r
+}
+test noise-known {noise.tcl composes a known record} -body {
+    set r [noise_figs [file join $cases noise_known]]
+    list [near [dict get $r front_nv] 3.317 0.002] [near [dict get $r back_nv] 3.162 0.002] \
+         [near [dict get $r floor_nv] 4.583 0.002]
+} -result {1 1 1}
+test noise-negative {a negative contribution fails} -body {
+    noise_figs [file join $cases noise_negative]
+} -returnCodes error -match glob -result {*negative*}
+test noise-short {a record cut short fails} -body {
+    noise_figs [file join $cases noise_short]
+} -returnCodes error -match glob -result {*noise.tcl:*}
+test noise-missing {no record fails} -body {
+    noise_figs [file join $cases nothing_here]
+} -returnCodes error -match glob -result {*cannot read*}
+
+cleanupTests

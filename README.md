@@ -1,0 +1,106 @@
+# ODELIA
+
+ODELIA is a chopper-stabilised, port-swapping instrumentation amplifier with a closed-loop gain of
+100, for the flow channel of a wearable spirometry chip. It reads a thermopile flow sensor of
+50 kOhm per side with at most 50 uV of input-referred offset and no trim, in IHP SG13G2 sg13_hv MOS
+at 3.0-3.6 V and 0-70 C. A two-port preamplifier feeds a second-order Gm-C loop, with chopping on the
+first integrator only; the feedback trades input and feedback ports every phase, so the gain error
+that the source resistance and the port capacitance make under plain chopping cancels. The gain is
+set by equal rppd units, the integrators use cap_cmim, and the non-overlapping clock phases come
+from a few sg13g2 standard cells inside the transistor netlist.
+
+```
+ inp -50k-+---------+ ap,an +--------+ pop,pon +-----------+ c1p,c1n +----------+ c2p,c2n +-----+ outp,outn
+ inn -50k-| inmod   |------>| preamp |-------->| Gm1 + C1  |-------->| Gm2 + C2 |-------->| buf |--+--> 5 pF each
+          | port    | bp,bn | two    |         | 2 chopped |  port A | per side |         | x 2 |  |
+ fbp,fbn->| swapping|------>| ports  |         | matrices, |         | port B <-+---------+-----+--+
+          +---------+       +--------+         | CMFB->vcm |         +----------+  (straight)     |
+      ^                                        +-----------+                                      |
+      +-- fbmod (swaps tp, tn) <-- tp,tn -- div (static): outp -R2- tp -R1/2- vcm -R1/2- tn -R2- outn
+ clk (vddc) -> nonov (sg13g2 gates) -> ph1, ph2 -> 2 level shifters -> p1, p1b, p2, p2b (vdd swing)
+ ibias (1 uA) -> bias -> every block's current
+```
+
+| phase (clk) | inmod ap, an | inmod bp, bn | fbmod fbp, fbn | Gm1 matrices | preamp sum |
+|---|---|---|---|---|---|
+| p1 (high) | inp, inn | fbn, fbp | tp, tn | straight | +A(vin - beta vout) |
+| p2 (low) | fbn, fbp | inn, inp | tn, tp | crossed | -A(vin - beta vout) |
+
+Interface: vdd 3.0-3.6 V; vddc 1.08-1.32 V (the standard cells); vcm 1.5 V, the sensor's midpoint and
+the divider's middle node (high impedance); ibias 1 uA into the ibias pin; clk 50 kHz at vddc swing,
+**duty 49.5% to 50.5% high** (the front end's raw offset cancels only to raw x (2D - 1)); clk held
+high parks every modulator in p1. Top subcircuit: `spice/odelia.spice`, ports
+`inp inn outp outn vcm ibias clk vdd vddc vss`.
+
+## Results
+
+Every figure below comes from the schematic netlists (build/xschem, made from xschem/) under
+spice/odelia.spice (no layout is extracted yet), in one run of `signoff run signoff/odelia.toml` on
+2026-12-23 (its table: build/signoff/odelia/spec/table.md), at the corners tt (3.3 V, 27 C),
+ss_hot (3.0 V, 70 C), ff_cold (3.6 V, 0 C) and ss_cold (3.0 V, 0 C). "Worst" is the figure nearest
+its limit, at the corner named; the range covers all four corners.
+
+| row | limit | worst | corner | range over corners | status |
+|---|---|---|---|---|---|
+| function_tt: main function at typical | 95-105 V/V | 100.018 V/V | tt | - | met |
+| function: main function, every corner | 95-105 V/V | 100.024 V/V | ss_hot | 100.015-100.024 | met |
+| gain: closed-loop gain, 50 kOhm per side | 99.7-100.3 V/V | 100.024 V/V | ss_hot | 100.015-100.024 | met |
+| offset_mc: \|mean\| + 3 sigma, 30 samples, clk 49.5% high | +-50 uV | 30.4 uV | tt | samples -23.5 to 30.4 | met |
+| offset_sys: systematic offset | +-15 uV | -8e-7 uV | tt | about 1e-6 uV (a symmetrical schematic) | met on the schematic; the extracted core is still to come |
+| noise: input floor, estimate from .noise, modulators parked | <= 60 nV/rtHz | 54.6 nV/rtHz | ss_hot | 39.9-54.6 | met (an estimate) |
+| bw: -3 dB corner, modulators parked | 0.7-1.4 kHz | 0.763 kHz | ss_hot | 0.763-1.228 | met |
+| settle: 2 mV step to 0.5%, period-averaged | <= 3 ms | 1.46 ms | ss_hot | 0.92-1.46 | met |
+| limit_cycle: peak-to-peak of period means, last 1 ms | <= 0.1 % | 0.011 % | ss_cold | 0.0002-0.011 | met |
+| idd: vdd current, whole periods (ibias included) | <= 40 uA | 20.1 uA | tt | - | met |
+| buf_pm: output buffer, divider + 5 pF | >= 60 deg | 108.1 deg | ff_cold | 108.1-119.6 | met |
+| gm2_pm: Gm2's local loop through both buffers | >= 60 deg | 91.4 deg | ss_hot | 91.4-91.9 | met |
+| cmfb_pm: Gm1's common-mode loop, C1 | >= 45 deg | 89.6 deg | ff_cold | 89.6-89.7 | met |
+| ripple (stretch): chopper ripple at the output, peak | <= 1 mV | 0.0026 mV | ss_hot | 0.0011-0.0026 | met |
+| nonlin (stretch): +-10 mV, from the model | <= 0.05 % | - | - | - | no model yet |
+| model_gain: model against transistors | +-0.2 % | - | - | - | no model yet (signoff/pending) |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_drc | 0 / >= 0 | - | - | - | no RTL or flow yet (signoff/pending) |
+| ls_cross_dead (project): dead time, vdd 3.6 V with the corner's vddc | >= 2 ns | 4.40 ns | ff_cold | 4.40-7.69 (7.69 at ss_cold: 3.6 V / 1.08 V, 0 C) | met |
+| clock_dead (project): dead time at the switch gates | >= 2 ns | 4.40 ns | ff_cold | 4.40-7.69 | met |
+| nonov_dead_min / max (project): dead time at ph1/ph2 | 3-10 ns | 3.98 / 7.45 ns | ff_cold / ss_cold | 3.98-7.45 | met |
+| clock_switching (project): every phase line swings rail to rail | 1 | 1 | all | - | met |
+
+At tt the tran bench also prints the output common mode, vocm_v = 1.502 V, and the divider taps,
+tap_uv = 2000.0 uV with tap_step_uv = 0.0001 uV between the halves of a period: the divider is
+static across the swaps (a divider flipping with the phases would step by 4000 uV). The block
+benches (benches/blocks/) print at tt: preamp A = 15.50 V/V with gm/ID = 22.0 /V, divider ratio
+100.00, Gm1 = 0.569 uS with a1 = 4.4e5, Gm2 = 89.7 nS, buffer GBW = 170 kHz. Parts not built yet
+(the model, the clock-phase RTL and its flow, the core layout, the full-scale bench, the planted
+faults, the datasheet) are listed in signoff/pending.
+
+## Commands
+
+    make            # netlists from the schematics, then the whole circuit at typical: gain, settling,
+                    # supply current (tran) and the residual offset (offset)
+    make test       # what CI runs before sign-off: every netlist from its schematic, the tcltest suite
+    make sim BENCH=tran CORNER=tt    # one bench at one corner
+
+`.ci/run` builds everything from source, runs `make test`, then `signoff run` on each configuration
+in signoff/ and prints signoff/pending and each configuration's wall time.
+
+The project needs **signoff**, the machine's sign-off command, with ngspice, xschem, tclsh and the
+IHP SG13G2 kit under `$PDK_ROOT`. signoff judges every row of the specification
+(signoff/odelia.limits.toml, a locked copy) on the benches in signoff/odelia.toml. Its last line is
+the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that every item that failed is
+listed, with its reason, in signoff/pending.
+
+## Repository
+
+| path | what |
+|---|---|
+| xschem/ | the leaf cells, one xschem schematic and symbol each, sizes with their reasons beside the devices |
+| spice/odelia.spice | the hand-written top level and its estimated wire loads |
+| benches/ | whole-circuit ngspice decks (tran, offset, ac, noise, loop-gain benches); benches/blocks/ the block benches; clock_pwl.tcl writes the benches' clocks |
+| meas/ | Tcl measurement: whole-period means, settling, limit cycle, ripple, phase margin, noise composition |
+| tests/ | tcltest cases of meas/ (`tclsh tests/all.tcl`), inputs in tests/cases/ |
+| signoff/ | odelia.toml (the sign-off configuration), odelia.limits.toml (locked), pending |
+| docs/ | design-notes.md (failures, causes, fixes; simulation cost), review.md (findings R1-R7) |
+| doc/design_review.rst | cases of the second review of the plan and how the design answers them |
+
+The reference for the loop, the noise budget, port swapping and the blocks is "Design of a CMOS
+instrumentation amplifier with programmable power consumption and noise" (M. Bertini, master's
+thesis, University of Pisa, 2010/2011, in Italian), chapter 3.

@@ -1,0 +1,109 @@
+# ODELIA design notes
+
+Design failures met while building the first circuit, each with its cause and fix, and the
+measured cost of simulating it. Every figure here names the run that made it; all come from the
+schematic netlists (build/xschem) under spice/odelia.spice unless a line says otherwise.
+
+## Failures, causes and fixes
+
+1. **Whole-circuit operating point did not converge.** With the clock parked, gmin and source
+   stepping failed and ngspice fell back to a transient operating point that left C1 at 0.06 V and
+   the outputs at 0.12 V, still moving when the run began (`signoff sim ... tran --corner tt`, first
+   try). Cause: Gm1 alone has an open-loop differential gain of about 4e5 at 380 GOhm with no
+   well-conditioned DC point until the main loop closes, and the phase logic and level shifters are
+   latches; together Newton finds no start. Fix: every whole-circuit bench gives `.nodeset` for
+   the parked phases (p1 on) and for C1, C2 and the outputs at vcm; dynamic gmin stepping then
+   converges. The Gm1 block benches hold c1p-c1n with a 0 V floating source for the same reason.
+2. **Timestep too small at clock edges.** The tran bench stopped at 4.35 ms (and, in other tries,
+   2.19 ms), and 22 to 27 of 30 mismatch samples of the offset bench stopped at 0.13 or 0.55 ms,
+   each at the start of a falling clk edge, "trouble with node inp". Tolerances (reltol 1e-4),
+   trap integration, rshunt, cshunt, gmin, KLU, pivrel and maxstep 200 ns each moved or hid a
+   failure but none removed it; the failing edges were the same for every mismatch sample. Cause:
+   ngspice 45's PULSE source, with a 1 us maximum step, skips the breakpoint at the end of the
+   edge at some periods (a deck with the clock source alone misses it at 130, 550, 630 us, 2.19 ms,
+   4.35 ms, ...), so the solver steps across the edge and then stalls at it. Fix: the benches' clocks
+   are explicit PWL sources, one corner per edge, written by benches/clock_pwl.tcl; the lone-source
+   deck then resolves all 600 edge ends of a 6 ms run. With the PWL clock, 1 of 31 offset runs at tt
+   (mismatch sample 21) still stopped, in the middle of an edge at 589.9 us; reltol 1e-4, a 0.5 us
+   maximum step or `gmin=1e-10` each let it through. gmin=1e-10 moved the period means of a 0.2 ms
+   step run by 2e-9 of their value, so `[spice] options` carries it as a convergence aid:
+   "method=gear reltol=1e-3 gmin=1e-10".
+3. **Noise estimate counted bias noise at the wrong frequency.** The first composition took every
+   front-end device at fck from the 50 kHz point, where the closed loop's gain is small, and
+   classed all of odelia_bias as front end: the buffers' bias mirrors then read 85 nV/rtHz each
+   and the floor 136 nV/rtHz. Cause: the back end's devices, and the divider's current into the
+   buffers' output impedance, reach the output without the signal's gain at 50 kHz. Fix: both parts
+   are read at 100 Hz, where every transfer is the baseband one; a chopped device counts with its
+   thermal part times (1 + its flicker-to-thermal ratio at fck), and the bias outputs of Gm2 and
+   the buffers count with the back end (meas/noise.tcl).
+4. **Output buffer phase margin at the top of its range.** A first nulling resistor of about
+   1/gm of the output device (33 kOhm) gave 77 deg at vcm but 49 deg with the output at 2.1 V, where
+   the output device carries only 0.3 uA and the zero moves into the right half plane. Fix: RZ about
+   150 kOhm, a left-half-plane zero near the unity-gain frequency: 80-85 deg at 2.1 V, 111 deg at
+   vcm (bufpm at tt; scratch decks at ss, 3.0 V).
+5. **Gm1 common mode 10 mV off.** The chopped sinks ran at 0.50 V Vds against 0.95 V on the CMFB's
+   diode. Fix: a replica bias sets the fold nodes and the CMFB diode has a cascode; the error is
+   now 2.3 mV (gm1 bench, tt).
+6. **Gm1 output resistance unreadable by DC.** A +-10 mV step changed the output current by 0.2 pA,
+   below abstol, and the CMFB's even-order common current looked like a negative Rout beyond
+   0.33 V. Fix: AC at 1 mHz, and Rout from (i(c1p) - i(c1n))/2.
+7. **Dead time too short.** Two dlygate cells per feedback path of the non-overlapping gates gave
+   0.87 ns at tt, since the schematic cells carry no wiring load; 14 or more would break the
+   few-stage rule. Fix: an rppd-cmim RC (about 30 kOhm, 150 fF) between the two dlygates of each
+   path: 4.1-7.5 ns at ph1/ph2 over the corners (clock bench).
+8. **Level-shifter skew ate dead time.** The usual taps (one inverter off each core node) turned
+   the switches on early and off late. Fix: out and outb both come from one core node (two and
+   three inversions), so each switch turns on late and off early; the shifters add about 0.4 ns
+   of dead time (clock bench).
+
+## Cost of a clock period
+
+Measured on a 0.2 ms run of the whole circuit at tt (10 clock periods, a step at 0.1 ms), one
+ngspice thread, by the difference of two run lengths (about 9.5 s of each run is start-up):
+
+| integration | maxstep | points per period | cost per period |
+|---|---|---|---|
+| gear, reltol 1e-4 | 200 ns | 560 | 4.0 s |
+| gear, reltol 1e-4 | 1 us | 480 | 3.5 s |
+| gear, reltol 1e-3 | 1 us | 195 | 1.4 s |
+
+Most points fall within 300 ns of the clock edges (4649 of 5619 at 1e-4 and 200 ns). The period
+means of the two ends of this table differ by 4 uV in 25 mV (0.016%) of output, 0.04 uV at the
+input. The benches use gear, reltol 1e-3, maxstep 1 us.
+
+## Random offset and the clock's duty
+
+The phases follow clk's high and low times, so the front end's raw offset cancels only to
+raw x (2D - 1). The accepted duty range is 49.5% to 50.5% high, and the random-offset budget
+(3 sigma) takes a line for it:
+
+| source | 3 sigma |
+|---|---|
+| inmod | 25 uV |
+| Gm1 demodulators | 20 uV |
+| rest | 10 uV |
+| duty at the range limit: raw offset 3 sigma x 0.01 | 14 uV (raw offset 477 uV sigma over 30 samples, offset bench at tt) |
+| rss | 36 uV, against 50 uV |
+
+The offset bench runs at 49.5% high, so offset_mc carries the term. At tt its samples show it: a
+sample with raw offset -1014 uV leaves +14.4 uV, one with +902 uV leaves -4.8 uV (offset bench,
+30 samples, tt; |mean| + 3 sigma = 30.9 uV over the 29 samples that ran before gmin=1e-10).
+
+## Length of each bench
+
+| bench | simulated | runs in a sign-off | wall time of one run (sign-off run, 8 cores shared) |
+|---|---|---|---|
+| tran | 6 ms (300 periods: 2.5 ms of zero, a 2 mV step, 3.5 ms plateau) | 4 corners | 7-9.5 min |
+| offset | 1.2 ms (60 periods, C1 and C2 preset to vcm) | 4 corners + 30 mismatch samples at tt | 2-4 min |
+| ac, noise | operating point and small signal | 4 corners each | seconds |
+| bufpm, cmfbpm, gm2pm | operating point and AC | 4 corners each | seconds |
+| clock | 62 us (3 periods) of the phase chain, two copies | 4 corners | about 10 s |
+| preamp, div, gm1, gm2, buf | operating points and AC of one block | 4 corners each | seconds |
+
+The whole `signoff run signoff/odelia.toml` took 764 s for its spec check (2026-12-23, before the
+block benches were given stretch rows); CI prints its wall time for each configuration.
+
+## Numerical check of the offset's tolerance
+
+Offset bench, mismatch sample 2 at tt (seed 2), gear, gmin=1e-10, 1 us maximum step:
+reltol 1e-3 gives offset_uv = 14.430 (717 s niced, beside the sign-off run); RELTOL_ROWS
