@@ -11,9 +11,6 @@
 # It fails when a file or vector is missing, when a contribution is negative (the kit's fully-on
 # switch trap) by more than 0.1% of the total, or when the contributions do not add up to the total.
 # Usage: tclsh meas/noise.tcl ?dir? ; dir defaults to $SIGNOFF_DIR.
-set here [file dirname [file normalize [info script]]]
-source [file join $here odelia_meas.tcl]
-
 # Not chopped: Gm2, the buffers, the bias outputs that feed them (odelia_bias MO3 to MO5 are
 # ib_gm2, ib_bufp and ib_bufn), and Gm1's cascodes with the stacks that bias their gates.
 # Everything else is chopped with the front end.

@@ -30,7 +30,8 @@ foreach n $names {
 if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $text -> tot pass skip fail]} {
     puts "tcltest printed no totals"; exit 1
 }
-if {[regexp {Sourced \d+ Test Files.*Files with failing tests} $text] && $fail == 0} { incr bad }
+# a file with failing tests but no counted failure means a file that broke off
+if {[regexp {Files with failing tests} $text] && $fail == 0} { incr bad }
 if {[regexp -line {^Test file error} $text]} { puts "a test file did not run"; incr bad }
 puts "tests: $tot, passed $pass, failed $fail (listed misses [expr {[llength $names] - $bad}])"
 exit [expr {$bad > 0}]

@@ -67,8 +67,12 @@ its limit, at the corner named; the range covers all four corners.
 At tt the tran bench also prints the output common mode, vocm_v = 1.502 V, and the divider taps,
 tap_uv = 2000.0 uV with tap_step_uv = 0.0001 uV between the halves of a period: the divider is
 static across the swaps (a divider flipping with the phases would step by 4000 uV). The block
-benches (benches/blocks/) print at tt: preamp A = 15.50 V/V with gm/ID = 22.0 /V, divider ratio
-100.00, Gm1 = 0.569 uS with a1 = 4.4e5, Gm2 = 89.7 nS, buffer GBW = 170 kHz. Parts not built yet
+benches (benches/blocks/) print at tt: preamp A = 15.50 V/V with gm/ID = 22.0 /V, Gm1 = 0.569 uS
+with a1 = 4.0e5 and buffer GBW = 170 kHz (CI's run), divider ratio 100.00 and Gm2 = 89.7 nS (tt runs
+of benches/blocks/div.sp and gm2.sp, the latter at reltol 1e-4). Over the corners
+(stretch rows of CI's run, which gate nothing): preamp A 14.77-18.24 V/V and gm/ID 19.0-24.4 /V,
+outside the plan's 15-18 and 20 at ss_hot and ss_cold (listed in signoff/pending); Gm1's a1
+4.0e5-4.5e5 against 3e4; buffer GBW 131-206 kHz against 100 kHz. Parts not built yet
 (the model, the clock-phase RTL and its flow, the core layout, the full-scale bench, the planted
 faults, the datasheet) are listed in signoff/pending.
 

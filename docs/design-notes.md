@@ -100,10 +100,14 @@ sample with raw offset -1014 uV leaves +14.4 uV, one with +902 uV leaves -4.8 uV
 | clock | 62 us (3 periods) of the phase chain, two copies | 4 corners | about 10 s |
 | preamp, div, gm1, gm2, buf | operating points and AC of one block | 4 corners each | seconds |
 
-The whole `signoff run signoff/odelia.toml` took 764 s for its spec check (2026-12-23, before the
-block benches were given stretch rows); CI prints its wall time for each configuration.
+The whole `signoff run signoff/odelia.toml` took 764 s for its spec check in the working tree and
+829 s in CI on a clean clone (2026-12-23, with the block benches' stretch rows; the whole of
+.ci/run: 832 s); CI prints its wall time for each configuration.
 
 ## Numerical check of the offset's tolerance
 
 Offset bench, mismatch sample 2 at tt (seed 2), gear, gmin=1e-10, 1 us maximum step:
-reltol 1e-3 gives offset_uv = 14.430 (717 s niced, beside the sign-off run); RELTOL_ROWS
+reltol 1e-3 gives offset_uv = 14.430 uV, reltol 1e-4 14.478 uV and reltol 1e-5 14.470 uV (813 s and
+1802 s, niced beside other runs). 1e-4 and 1e-5 agree within 0.01 uV, and the benches' 1e-3 is
+0.04 uV from 1e-5, inside the 1 uV asked. These three runs were made by hand on copies of the
+sign-off run's deck (build/scratch), outside CI.
