@@ -24,8 +24,9 @@ if {[file exists $mf]} {
     close $fh
 }
 set bad 0
+set missed 0
 foreach n $names {
-    if {$n in $misses} { puts "listed miss: $n" } else { puts "FAILED: $n"; incr bad }
+    if {$n in $misses} { puts "listed miss: $n"; incr missed } else { puts "FAILED: $n"; incr bad }
 }
 if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $text -> tot pass skip fail]} {
     puts "tcltest printed no totals"; exit 1
@@ -33,5 +34,5 @@ if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)}
 # a file with failing tests but no counted failure means a file that broke off
 if {[regexp {Files with failing tests} $text] && $fail == 0} { incr bad }
 if {[regexp -line {^Test file error} $text]} { puts "a test file did not run"; incr bad }
-puts "tests: $tot, passed $pass, failed $fail (listed misses [expr {[llength $names] - $bad}])"
+puts "tests: $tot, passed $pass, failed $fail (listed misses $missed)"
 exit [expr {$bad > 0}]
