@@ -18,13 +18,13 @@ all: netlist
 	signoff sim signoff/odelia.toml tran --corner tt
 	signoff sim signoff/odelia.toml offset --corner tt
 
-CLOCKS := benches/clk_tran.inc benches/clk_offset.inc
+CLOCKS := build/clk/clk_tran.inc build/clk/clk_offset.inc
 
 netlist: $(NETLISTS) $(CLOCKS)
 
-# The benches' clocks, explicit PWL sources (see the generator's header for why not PULSE).
+# bench clocks, explicit PWL sources
 $(CLOCKS) &: benches/clock_pwl.tcl
-	tclsh benches/clock_pwl.tcl
+	tclsh benches/clock_pwl.tcl build/clk
 
 # Each leaf cell becomes a .subckt whose ports are the schematic's iopins, in their order.
 build/xschem/%.spice: xschem/%.sch

@@ -16,7 +16,7 @@ Rsp vcm inp 50k
 Rsn vcm inn 50k
 Iib vdd ibias dc 1u
 * the clock: an explicit PWL written by benches/clock_pwl.tcl
-.include "clk_offset.inc"
+.include "../build/clk/clk_offset.inc"
 Rck ck clk 1k
 Xamp inp inn outp outn vcm ibias clk vdd vddc 0 odelia
 * a start for the operating point: the clock parked in p1, the integrators and outputs at vcm
