@@ -18,6 +18,8 @@ Vcm vcm 0 dc 1.5
 Vin sp vcm dc 0 ac 1
 Rsp sp inp 50k noisy=0
 Rsn vcm inn 50k noisy=0
+Cpp inp 0 2p
+Cpn inn 0 2p
 Iib vdd ibias dc 1u
 Vck ck 0 dc {vddc}
 Rck ck clk 1k
