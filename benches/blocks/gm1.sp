@@ -1,5 +1,5 @@
 * odelia_gm1 block bench: transconductance, output resistance, output common mode, supply current
-* The cell parked in p1 (p1 = vdd, p1b = 0, p2 = 0, p2b = vdd), cmo tied to cmi, ip/in at 1.43 V
+* The cell parked in p1 (p1 = vdd, p1b = 0, p2 = 0, p2b = vdd), cmo tied to cmi, ip/in at 1.5 V
 * common mode moved by +-vd/2. ib: 1 uA sunk as odelia_bias does.
 * Outputs held: c1p and c1n at vcm +- vx through 0 V ammeters (Rsp, Rsn = 1 mOhm, Rfl open).
 * Outputs floating in common mode: Rsp, Rsn open, a floating source Vfl between c1p and c1n holds
@@ -23,7 +23,7 @@
 Vdd vdd 0 dc {vdd}
 Iib ib 0 dc 1u
 Vcm vcm 0 dc 1.5
-Vic ic 0 dc 1.43
+Vic ic 0 dc 1.5
 Vid d 0 dc 0 ac 1
 Eip ip ic d 0 0.5
 Ein in ic d 0 -0.5
