@@ -2,6 +2,8 @@
 #   make                      the whole circuit at typical: gain, offset and supply current
 #   make sim BENCH=tran CORNER=tt   one bench at one corner (signoff sim)
 #   make test                 what CI runs: netlists, tcltest suite, signoff on each configuration
+#   make layout               the drawn core (odelia_inmod, odelia_preamp) into build/layout
+#   make pictures             doc/odelia_inmod.png and doc/odelia_preamp.png from the built layout
 
 PDK ?= ihp-sg13g2
 export PDK
@@ -12,7 +14,14 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCH ?= tran
 CORNER ?= tt
 
-.PHONY: all netlist sim test clean
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+DRAWN := odelia_inmod odelia_preamp
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+PICTURES := $(DRAWN:%=doc/%.png)
+
+.PHONY: all netlist sim test clean layout pictures
 # The main job: the whole circuit at typical (gain, settling, supply current; then the offset).
 all: netlist
 	signoff sim signoff/odelia.toml tran --corner tt
@@ -32,6 +41,20 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem --netlist_filename $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; cat build/xschem/$*.log; exit 1; }
+
+# The drawn core: Magic places the kit's devices and draws the wires, then EXTBlock goes onto the rppd.
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/core.tcl layout/extblock.py
+	@mkdir -p build/layout; rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1
+	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "no layout of $$cell"; tail build/layout/magic.log; exit 1; }; done
+	$(PYTHON_EXE) layout/extblock.py build/layout/odelia_preamp.gds
+
+pictures: $(PICTURES)
+
+doc/%.png: build/layout/%.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@ -rd lyp=$(LYP)
 
 sim: netlist
 	signoff sim signoff/odelia.toml $(BENCH) --corner $(CORNER)

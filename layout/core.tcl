@@ -1,0 +1,359 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
+# Lengths are in um on Magic's 5 nm grid. Out: build/layout/{odelia_inmod,odelia_preamp}.gds
+
+set out build/layout
+file mkdir $out
+
+# painting
+proc snap {v} {
+    return [format %.3f [expr {round($v / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+# a via of cut layer via1, via2 or via3 with its metals 0.05 um around
+proc via {cut x y {w 0.2} {h 0.2}} {
+    set below [dict get {via1 m1 via2 m2 via3 m3} $cut]
+    set above [dict get {via1 m2 via2 m3 via3 m4} $cut]
+    set x1 [expr {$x - $w / 2.0}]
+    set y1 [expr {$y - $h / 2.0}]
+    set x2 [expr {$x + $w / 2.0}]
+    set y2 [expr {$y + $h / 2.0}]
+    rect $below [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect $above [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect $cut $x1 $y1 $x2 $y2
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# kit devices
+proc device {kind args} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$kind scratch {*}$args
+    set def [instance list celldef scratch]
+    select cell scratch
+    delete
+    return $def
+}
+
+proc place {def x y {orient 0}} {
+    getcell $def $orient child 0 0 parent [snap $x] [snap $y]
+}
+
+proc start {cell} {
+    load $cell -silent
+    select top cell
+    erase *
+    box values 0 0 0 0
+}
+
+proc finish {cell} {
+    global out
+    select top cell
+    gds write $out/$cell.gds
+}
+
+# ---- odelia_inmod
+# Eight pass gates in eight columns, mirrored about x = 0: S6 S2 S7 S3 | S4 S8 S1 S5. Each column
+# has its PMOS row (dummy, switch, dummy) above its NMOS row, abutted on shared guard rings; the
+# phase lines run above and below the rows, far from the port nets in the channel between them.
+start odelia_inmod
+
+set ring 0.52
+set nsw [device sg13_hv_nmos w 5 l 0.45 nf 2 guard 1 topc 0 botc 1 set_y_to_guard $ring]
+set ndum [device sg13_hv_nmos w 5 l 0.45 nf 1 guard 1 topc 0 botc 1 set_y_to_guard $ring]
+set psw [device sg13_hv_pmos w 10 l 0.45 nf 2 guard 1 topc 1 botc 0 set_y_to_guard $ring]
+set pdum [device sg13_hv_pmos w 10 l 0.45 nf 1 guard 1 topc 1 botc 0 set_y_to_guard $ring]
+
+# column pitch and rows; the rings sit 0.3 um further out than the generator's default, since
+# the gate ends without a contact need 0.4 um of their own implant (pSD.i1, pSD.j1)
+set pitch 6.38
+set side 2.265
+set nring [lindex [cellname list property $nsw FIXED_BBOX] 3]
+set pring [lindex [cellname list property $psw FIXED_BBOX] 3]
+set yp [expr {$nring + 4.6 + $pring}]
+set ntop 2.565
+set pbottom [expr {$yp - 5.065}]
+
+# channel tracks by net
+set track {}
+foreach {nets y} {{inn inp} 1.0 fbn 1.9 {an bp bn ap} 2.8 fbp 3.7} {
+    foreach net $nets {
+        dict set track $net [expr {$nring + $y}]
+    }
+}
+
+# phase lines above the PMOS row and below the NMOS row
+set phases {p1 p2 p1b p2b}
+set i 0
+foreach p $phases {
+    dict set top $p [expr {$yp + $pring + 1.1 + 0.9 * $i}]
+    dict set bottom $p [expr {-$nring - 1.0 - 0.9 * $i}]
+    dict set strap $p [expr {26.6 + 0.9 * $i}]
+    incr i
+}
+
+# switch, input side, port side, gate, gate bar; flip puts the port side on the left
+set columns {
+    {S6 fbp an p2 p2b 0} {S2 inn an p1 p1b 1} {S7 inn bp p2 p2b 0} {S3 fbn bp p1 p1b 1}
+    {S4 fbp bn p1 p1b 0} {S8 inp bn p2 p2b 1} {S1 inp ap p1 p1b 0} {S5 fbn ap p2 p2b 1}
+}
+
+set k 0
+set spans {}
+foreach column $columns {
+    lassign $column name x y g gb flip
+    set xc [expr {($k - 3.5) * $pitch}]
+    set xa [expr {$flip ? $xc + $side : $xc - $side}]
+    set xb [expr {$flip ? $xc - $side : $xc + $side}]
+    incr k
+
+    # devices
+    place $pdum $xa $yp
+    place $psw $xc $yp
+    place $pdum $xb $yp
+    place $ndum $xa 0
+    place $nsw $xc 0
+    place $ndum $xb 0
+
+    # drains and sources down to the channel
+    set strips [list [expr {$xa - 0.415}] $x [expr {$xa + 0.415}] $x \
+        [expr {$xc - 0.83}] $x $xc $y [expr {$xc + 0.83}] $x \
+        [expr {$xb - 0.415}] $y [expr {$xb + 0.415}] $y]
+    foreach {xs net} $strips {
+        rect m2 [expr {$xs - 0.1}] $ntop [expr {$xs + 0.1}] $pbottom
+        set yt [dict get $track $net]
+        via via2 $xs $yt
+        dict lappend spans $net $xs
+    }
+
+    # gates up and down to the phase lines
+    foreach {xg net} [list $xa $g [expr {$xc - 0.415}] $gb [expr {$xc + 0.415}] $gb $xb $g] {
+        set yl [dict get $top $net]
+        rect m2 [expr {$xg - 0.115}] [expr {$yp + 4.98}] [expr {$xg + 0.115}] [expr {$yl + 0.2}]
+        via via2 $xg $yl
+    }
+    foreach {xg net} [list $xa $gb [expr {$xc - 0.415}] $g [expr {$xc + 0.415}] $g $xb $gb] {
+        set yl [dict get $bottom $net]
+        rect m2 [expr {$xg - 0.115}] [expr {$yl - 0.2}] [expr {$xg + 0.115}] -2.48
+        via via2 $xg $yl
+    }
+}
+
+# channel tracks; the feedback tracks span the whole row on both sides alike
+set edge [expr {4 * $pitch}]
+dict for {net xs} $spans {
+    set yt [dict get $track $net]
+    if {$net in {fbp fbn}} {
+        pin $net m3 [expr {-$edge}] [expr {$yt - 0.2}] $edge [expr {$yt + 0.2}]
+    } else {
+        set xs [lsort -real $xs]
+        pin $net m3 [expr {[lindex $xs 0] - 0.2}] [expr {$yt - 0.2}] \
+            [expr {[lindex $xs end] + 0.2}] [expr {$yt + 0.2}]
+    }
+}
+
+# phase lines, joined at both ends
+foreach p $phases {
+    set xs [dict get $strap $p]
+    set yt [dict get $top $p]
+    set yb [dict get $bottom $p]
+    pin $p m3 [expr {-$xs - 0.2}] [expr {$yt - 0.2}] [expr {$xs + 0.2}] [expr {$yt + 0.2}]
+    rect m3 [expr {-$xs - 0.2}] [expr {$yb - 0.2}] [expr {$xs + 0.2}] [expr {$yb + 0.2}]
+    foreach x [list [expr {-$xs}] $xs] {
+        rect m2 [expr {$x - 0.2}] [expr {$yb - 0.2}] [expr {$x + 0.2}] [expr {$yt + 0.2}]
+        via via2 $x $yt
+        via via2 $x $yb
+    }
+}
+
+# supplies on the outer guard-ring edges
+set y [expr {$yp + $pring}]
+pin vdd m1 [expr {-$edge - 0.08}] [expr {$y - 0.08}] [expr {$edge + 0.08}] [expr {$y + 0.08}]
+pin vss m1 [expr {-$edge - 0.08}] [expr {-$nring - 0.08}] [expr {$edge + 0.08}] [expr {-$nring + 0.08}]
+
+finish odelia_inmod
+# ---- odelia_preamp
+# From the top: the tail row (tails A and B interleaved about the bias diode), the two input rows,
+# and the load array. Every input device is split into two halves, and the rows read
+# A1 B1 A2 B2 over B2 A2 B1 A1, so each pair is a cross-coupled quad and all four devices share one
+# centroid. Each half sits in its own n-well, tied to its pair's common source.
+start odelia_preamp
+set load_length 122
+
+set half [device sg13_hv_pmos w 20 l 2 nf 5 guard 1 topc 0 botc 1 set_y_to_guard 0.52]
+set tail [device sg13_hv_pmos w 2 l 4 nf 1 guard 1 topc 1 botc 0 set_y_to_guard 0.52]
+set load [device rppd w 1 l $load_length nx 18 bar 0 vias 0 guard 1]
+
+# tail row at y = 0: dummies at the ends, 6:6:1 about the diode
+set order {dummy A B A B A B diode B A B A B A dummy}
+set drain {A sa B sb diode ib}
+set tracks {sa -3.5 sb -4.4 ib -5.3 vdd -6.2}
+set j 0
+foreach unit $order {
+    set x [expr {($j - 7) * 5.4}]
+    incr j
+    place $tail $x 0
+    # source to the ring
+    rect m1 [expr {$x + 2.2}] -0.4 [expr {$x + 2.7}] 0.2
+    if {$unit eq "dummy"} {
+        rect m1 [expr {$x - 2.7}] -0.4 [expr {$x - 2.2}] 0.2
+        rect m1 [expr {$x - 0.5}] 1.1 [expr {$x + 0.5}] 1.8
+        set net vdd
+    } else {
+        via via2 $x 1.125
+        set net [dict get $drain $unit]
+    }
+    set yt [dict get $tracks $net]
+    rect m2 [expr {$x - 2.29}] [expr {$yt - 0.15}] [expr {$x - 2.09}] -1.0
+    via via2 [expr {$x - 2.19}] $yt
+}
+pin ib m3 -35.25 0.925 35.25 1.325
+rect m4 -0.3 -5.45 0.3 1.275
+via via3 0 1.125
+via via3 0 -5.3
+set left -55.0
+dict for {net yt} $tracks {
+    if {$net eq "vdd"} {
+        pin vdd m3 $left [expr {$yt - 0.2}] 37.8 [expr {$yt + 0.2}]
+    } else {
+        rect m3 $left [expr {$yt - 0.2}] 37.8 [expr {$yt + 0.2}]
+    }
+}
+
+# input rows; the lower row is the upper one turned upside down
+set nets {
+    A1 {ap pon sa} A2 {an pop sa} B1 {bp pon sb} B2 {bn pop sb} dummy {vdd vdd vdd}
+}
+set rows {-18.0 {dummy A1 B1 A2 B2 dummy} -47.0 {dummy B2 A2 B1 A1 dummy}}
+set body {sa -6.0 pon -3.0 vdd 0.0 pop 3.0 sb 6.0}
+set gates {ap -31.15 an -32.05 bp -32.95 bn -33.85}
+set pitch 16.46
+set spans {}
+foreach {yq row} $rows {
+    set up [expr {$yq > -30}]
+    set j 0
+    foreach name $row {
+        set x [expr {($j - 2.5) * $pitch}]
+        incr j
+        lassign [dict get $nets $name] g d s
+        place $half $x $yq [expr {$up ? 0 : "v"}]
+
+        # drains and sources onto the body tracks, the source to the ring
+        for {set k 0} {$k < 6} {incr k} {
+            set xs [expr {$x + ($k - 2.5) * 2.38}]
+            via via2 $xs [expr {$yq + [dict get $body [expr {$k % 2 ? $s : $d}]]}]
+        }
+        rect m1 [expr {$x + 5.9}] [expr {$yq - 0.5}] [expr {$x + 6.5}] [expr {$yq + 0.5}]
+
+        # gates: a strap over the five contacts, then down or up to the gate tracks
+        set yg [expr {$up ? $yq - 10.125 : $yq + 10.125}]
+        if {$name eq "dummy"} {
+            rect m1 [expr {$x - 6.5}] [expr {$yq - 0.5}] [expr {$x - 5.9}] [expr {$yq + 0.5}]
+            rect m2 [expr {$x - 6.05}] [expr {$yq - 0.15}] [expr {$x + 6.05}] [expr {$yq + 0.15}]
+            set yr [expr {$up ? $yq - 10.795 : $yq + 10.795}]
+            for {set k 0} {$k < 5} {incr k} {
+                set xg [expr {$x + ($k - 2) * 2.38}]
+                rect m1 [expr {$xg - 0.3}] [expr {min($yg, $yr)}] [expr {$xg + 0.3}] [expr {max($yg, $yr)}]
+            }
+            continue
+        }
+        rect m3 [expr {$x - 4.91}] [expr {$yg - 0.15}] [expr {$x + 4.91}] [expr {$yg + 0.15}]
+        for {set k 0} {$k < 5} {incr k} {
+            via via2 [expr {$x + ($k - 2) * 2.38}] $yg
+        }
+        set xg [expr {$up ? $x - 2.38 : $x + 2.38}]
+        set yt [dict get $gates $g]
+        rect m2 [expr {$xg - 0.15}] [expr {min($yg, $yt)}] [expr {$xg + 0.15}] [expr {max($yg, $yt)}]
+        via via2 $xg $yt
+        dict lappend spans $g $xg
+    }
+    dict for {net dy} $body {
+        set y [expr {$yq + $dy}]
+        if {$up && $net in {pon pop}} {
+            pin $net m3 $left [expr {$y - 0.3}] 47.7 [expr {$y + 0.3}]
+        } else {
+            rect m3 $left [expr {$y - 0.3}] 47.7 [expr {$y + 0.3}]
+        }
+    }
+}
+dict for {net xs} $spans {
+    set xs [lsort -real $xs]
+    set yt [dict get $gates $net]
+    pin $net m3 [expr {[lindex $xs 0] - 0.3}] [expr {$yt - 0.2}] [expr {[lindex $xs end] + 0.3}] [expr {$yt + 0.2}]
+}
+
+# loads: eighteen strips turned to lie along x, dummies at both ends, the two sides in ABBA order
+set yr -75.0
+place $load 0 $yr 90
+set reach [expr {[lindex [cellname list property $load FIXED_BBOX] 3] - 0.71}]
+set ring [expr {$reach + 0.71}]
+proc strip {i} {
+    global yr
+    return [expr {$yr - ($i - 8.5) * 1.48}]
+}
+# series order of each side from its output; the last unit ends on vss
+set chains {pop {1 4 5 8 9 12 13 16} pon {2 3 6 7 10 11 14 15}}
+dict for {net units} $chains {
+    set end [expr {-$reach}]
+    set previous {}
+    foreach i $units {
+        if {$previous ne {}} {
+            # join the two strips at this end: m1 next door, m2 over the strips between
+            if {abs($i - $previous) == 1} {
+                rect m1 [expr {$end - 0.15}] [strip $i] [expr {$end + 0.15}] [strip $previous]
+            } else {
+                via via1 $end [strip $i]
+                via via1 $end [strip $previous]
+                rect m2 [expr {$end - 0.15}] [strip $i] [expr {$end + 0.15}] [strip $previous]
+            }
+        }
+        set previous $i
+        set end [expr {-$end}]
+    }
+    # the last unit's far end to the ring
+    rect m1 [expr {-$ring}] [expr {[strip $i] - 0.25}] [expr {-$reach}] [expr {[strip $i] + 0.25}]
+}
+foreach i {0 17} {
+    foreach side {-1 1} {
+        rect m1 [expr {$side * $reach}] [expr {[strip $i] - 0.25}] [expr {$side * $ring}] [expr {[strip $i] + 0.25}]
+    }
+}
+set y [expr {$yr + [lindex [cellname list property $load FIXED_BBOX] 2]}]
+pin vss m1 [expr {-$ring}] [expr {$y - 0.08}] $ring [expr {$y + 0.08}]
+
+# risers on the left: vdd, the common sources, the outputs down to the first unit of each side
+set risers {vdd -50.0 sa -51.0 sb -52.0 pon -53.0 pop -54.0}
+dict for {net x} $risers {
+    set ys {}
+    if {$net in {vdd sa sb}} {
+        lappend ys [dict get $tracks $net]
+    }
+    foreach {yq row} $rows {
+        lappend ys [expr {$yq + [dict get $body $net]}]
+    }
+    if {$net in {pon pop}} {
+        set i [lindex [dict get $chains $net] 0]
+        set yh [strip $i]
+        lappend ys $yh
+        rect m3 [expr {-$reach - 0.15}] [expr {$yh - 0.15}] [expr {$x + 0.25}] [expr {$yh + 0.15}]
+        via via1 [expr {-$reach}] $yh
+        via via2 [expr {-$reach}] $yh
+        rect m2 [expr {-$reach - 0.2}] [expr {$yh - 0.2}] [expr {-$reach + 0.2}] [expr {$yh + 0.2}]
+    }
+    set ys [lsort -real $ys]
+    rect m4 [expr {$x - 0.25}] [expr {[lindex $ys 0] - 0.25}] [expr {$x + 0.25}] [expr {[lindex $ys end] + 0.25}]
+    foreach y $ys {
+        via via3 $x $y
+    }
+}
+
+finish odelia_preamp
+quit -noprompt

@@ -1,0 +1,12 @@
+# klayout -zz -r layout/png.py -rd gds=FILE -rd png=FILE -rd lyp=FILE
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(lyp)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.zoom_fit()
+view.save_image(png, 1200, 900)
