@@ -1,5 +1,6 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
-# Lengths are in um on Magic's 5 nm grid. Out: build/layout/{odelia_inmod,odelia_preamp}.gds
+# run by `make layout`: magic -dnull -noconsole -rcfile .../ihp-sg13g2.magicrc layout/core.tcl
+# Lengths are in um, snapped to Magic's 5 nm grid. Terminal offsets inside a device are where the
+# kit's generator puts them for the sizes asked here.
 
 set out build/layout
 file mkdir $out
@@ -66,11 +67,12 @@ proc finish {cell} {
 # phase lines run above and below the rows, far from the port nets in the channel between them.
 start odelia_inmod
 
-set ring 0.52
-set nsw [device sg13_hv_nmos w 5 l 0.45 nf 2 guard 1 topc 0 botc 1 set_y_to_guard $ring]
-set ndum [device sg13_hv_nmos w 5 l 0.45 nf 1 guard 1 topc 0 botc 1 set_y_to_guard $ring]
-set psw [device sg13_hv_pmos w 10 l 0.45 nf 2 guard 1 topc 1 botc 0 set_y_to_guard $ring]
-set pdum [device sg13_hv_pmos w 10 l 0.45 nf 1 guard 1 topc 1 botc 0 set_y_to_guard $ring]
+# switches as two fingers, so that every device of a row has the same width: N 2 x 5 um, P 2 x 10 um
+set guard_y 0.52
+set nsw [device sg13_hv_nmos w 5 l 0.45 nf 2 guard 1 topc 0 botc 1 set_y_to_guard $guard_y]
+set ndum [device sg13_hv_nmos w 5 l 0.45 nf 1 guard 1 topc 0 botc 1 set_y_to_guard $guard_y]
+set psw [device sg13_hv_pmos w 10 l 0.45 nf 2 guard 1 topc 1 botc 0 set_y_to_guard $guard_y]
+set pdum [device sg13_hv_pmos w 10 l 0.45 nf 1 guard 1 topc 1 botc 0 set_y_to_guard $guard_y]
 
 # column pitch and rows; the rings sit 0.3 um further out than the generator's default, since
 # the gate ends without a contact need 0.4 um of their own implant (pSD.i1, pSD.j1)
@@ -196,9 +198,11 @@ set load [device rppd w 1 l $load_length nx 18 bar 0 vias 0 guard 1]
 set order {dummy A B A B A B diode B A B A B A dummy}
 set drain {A sa B sb diode ib}
 set tracks {sa -3.5 sb -4.4 ib -5.3 vdd -6.2}
+set tail_pitch 5.4
+set tail_end [expr {7 * $tail_pitch}]
 set j 0
 foreach unit $order {
-    set x [expr {($j - 7) * 5.4}]
+    set x [expr {($j - 7) * $tail_pitch}]
     incr j
     place $tail $x 0
     # source to the ring
@@ -215,16 +219,18 @@ foreach unit $order {
     rect m2 [expr {$x - 2.29}] [expr {$yt - 0.15}] [expr {$x - 2.09}] -1.0
     via via2 [expr {$x - 2.19}] $yt
 }
-pin ib m3 -35.25 0.925 35.25 1.325
+# gate line, joined to the diode's drain track at the diode
+set x [expr {$tail_end - $tail_pitch + 2.0}]
+pin ib m3 [expr {-$x}] 0.925 $x 1.325
 rect m4 -0.3 -5.45 0.3 1.275
 via via3 0 1.125
 via via3 0 -5.3
 set left -55.0
 dict for {net yt} $tracks {
     if {$net eq "vdd"} {
-        pin vdd m3 $left [expr {$yt - 0.2}] 37.8 [expr {$yt + 0.2}]
+        pin vdd m3 $left [expr {$yt - 0.2}] $tail_end [expr {$yt + 0.2}]
     } else {
-        rect m3 $left [expr {$yt - 0.2}] 37.8 [expr {$yt + 0.2}]
+        rect m3 $left [expr {$yt - 0.2}] $tail_end [expr {$yt + 0.2}]
     }
 }
 
@@ -234,8 +240,9 @@ set nets {
 }
 set rows {-18.0 {dummy A1 B1 A2 B2 dummy} -47.0 {dummy B2 A2 B1 A1 dummy}}
 set body {sa -6.0 pon -3.0 vdd 0.0 pop 3.0 sb 6.0}
-set gates {ap -31.15 an -32.05 bp -32.95 bn -33.85}
+set gates {ap -31.15 bp -32.05 bn -32.95 an -33.85}
 set pitch 16.46
+set right [expr {2.5 * $pitch + 6.55}]
 set spans {}
 foreach {yq row} $rows {
     set up [expr {$yq > -30}]
@@ -278,23 +285,24 @@ foreach {yq row} $rows {
     dict for {net dy} $body {
         set y [expr {$yq + $dy}]
         if {$up && $net in {pon pop}} {
-            pin $net m3 $left [expr {$y - 0.3}] 47.7 [expr {$y + 0.3}]
+            pin $net m3 $left [expr {$y - 0.3}] $right [expr {$y + 0.3}]
         } else {
-            rect m3 $left [expr {$y - 0.3}] 47.7 [expr {$y + 0.3}]
+            rect m3 $left [expr {$y - 0.3}] $right [expr {$y + 0.3}]
         }
     }
 }
-dict for {net xs} $spans {
-    set xs [lsort -real $xs]
-    set yt [dict get $gates $net]
+# the four gate tracks run the same length, so that each input sees the same wire; ap and an outside
+set xs [lsort -real [concat {*}[dict values $spans]]]
+dict for {net yt} $gates {
     pin $net m3 [expr {[lindex $xs 0] - 0.3}] [expr {$yt - 0.2}] [expr {[lindex $xs end] + 0.3}] [expr {$yt + 0.2}]
 }
 
 # loads: eighteen strips turned to lie along x, dummies at both ends, the two sides in ABBA order
 set yr -75.0
 place $load 0 $yr 90
-set reach [expr {[lindex [cellname list property $load FIXED_BBOX] 3] - 0.71}]
-set ring [expr {$reach + 0.71}]
+# reach: the units' end contacts; rim: the guard ring's vertical edges
+set rim [lindex [cellname list property $load FIXED_BBOX] 3]
+set reach [expr {$rim - 0.71}]
 proc strip {i} {
     global yr
     return [expr {$yr - ($i - 8.5) * 1.48}]
@@ -319,15 +327,15 @@ dict for {net units} $chains {
         set end [expr {-$end}]
     }
     # the last unit's far end to the ring
-    rect m1 [expr {-$ring}] [expr {[strip $i] - 0.25}] [expr {-$reach}] [expr {[strip $i] + 0.25}]
+    rect m1 [expr {-$rim}] [expr {[strip $i] - 0.25}] [expr {-$reach}] [expr {[strip $i] + 0.25}]
 }
 foreach i {0 17} {
     foreach side {-1 1} {
-        rect m1 [expr {$side * $reach}] [expr {[strip $i] - 0.25}] [expr {$side * $ring}] [expr {[strip $i] + 0.25}]
+        rect m1 [expr {$side * $reach}] [expr {[strip $i] - 0.25}] [expr {$side * $rim}] [expr {[strip $i] + 0.25}]
     }
 }
 set y [expr {$yr + [lindex [cellname list property $load FIXED_BBOX] 2]}]
-pin vss m1 [expr {-$ring}] [expr {$y - 0.08}] $ring [expr {$y + 0.08}]
+pin vss m1 [expr {-$rim}] [expr {$y - 0.08}] $rim [expr {$y + 0.08}]
 
 # risers on the left: vdd, the common sources, the outputs down to the first unit of each side
 set risers {vdd -50.0 sa -51.0 sb -52.0 pon -53.0 pop -54.0}

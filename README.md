@@ -35,7 +35,7 @@ high parks every modulator in p1. Top subcircuit: `spice/odelia.spice`, ports
 ## Results
 
 Every figure below comes from the schematic netlists (build/xschem, made from xschem/) under
-spice/odelia.spice (no layout is extracted yet), in one run of `signoff run signoff/odelia.toml` on
+spice/odelia.spice (the whole circuit does not use the extracted core yet), in one run of `signoff run signoff/odelia.toml` on
 2026-12-23 (its table: build/signoff/odelia/spec/table.md), at the corners tt (3.3 V, 27 C),
 ss_hot (3.0 V, 70 C), ff_cold (3.6 V, 0 C) and ss_cold (3.0 V, 0 C). "Worst" is the figure nearest
 its limit, at the corner named; the range covers all four corners.
@@ -73,8 +73,44 @@ of benches/blocks/div.sp and gm2.sp, the latter at reltol 1e-4). Over the corner
 (stretch rows of CI's run, which gate nothing): preamp A 14.77-18.24 V/V and gm/ID 19.0-24.4 /V,
 outside the plan's 15-18 and 20 at ss_hot and ss_cold (listed in signoff/pending); Gm1's a1
 4.0e5-4.5e5 against 3e4; buffer GBW 131-206 kHz against 100 kHz. Parts not built yet
-(the model, the clock-phase RTL and its flow, the core layout, the full-scale bench, the planted
+(the model, the clock-phase RTL and its flow, the full-scale bench, the planted circuit and logic
 faults, the datasheet) are listed in signoff/pending.
+
+## Drawn core
+
+The input modulator and the preamplifier are drawn by layout/core.tcl, a Magic script that places
+the kit's device generators and draws the wires between them (`make layout`; the GDS goes into
+build/layout, and EXTBlock is added over the rppd loads, which Magic leaves out).
+
+odelia_inmod puts its eight pass gates in eight columns mirrored about the differential axis, in the
+order S6 S2 S7 S3 | S4 S8 S1 S5, so that ap, an, bp, bn, inp and inn each stay on one side and each
+maps onto its partner. Each column holds a PMOS row (dummy, switch, dummy) over an NMOS row. The
+phase lines run across the whole width above and below the rows and are joined at both ends; the
+port nets run in the channel between the rows. Only fbp and fbn cross the axis, on two tracks of
+full width. odelia_preamp splits each input device into two halves in two rows,
+A1 B1 A2 B2 over B2 A2 B1 A1, so that each pair is a cross-coupled quad and all four devices share
+one centroid, with a dummy at each row end and each half in its own n-well at its pair's common
+source. The tails alternate A and B about the bias diode (6:6:1, dummies at the ends), and the
+sixteen load units lie side by side in the order P N N P repeated, between two dummy units.
+
+![odelia_inmod](doc/odelia_inmod.png)
+![odelia_preamp](doc/odelia_preamp.png)
+
+signoff/odelia_core.toml judges each cell alone on its extracted netlist (Magic, capacitance only)
+at the four corners: DRC zero, LVS match, and the rows below, from the block benches
+benches/blocks/preamp.sp and benches/blocks/inmod.sp.
+
+| row | limit | tt | ss_hot | ff_cold | ss_cold | status |
+|---|---|---|---|---|---|---|
+| preamp_gain: preamplifier gain A | 15-18 V/V | 15.48 | 14.79 | 15.39 | 18.11 | missed at ss_hot and ss_cold (signoff/pending) |
+| inmod_ron: worst switch on-resistance, nodes at 1.5 V | <= 500 Ohm | 263 | 475 | 177 | 388 | met |
+| inmod_charge: net differential charge into the 50 kOhm sources, per clock edge | +-1 fC | -0.002 | 0.003 | -0.108 | 0.025 | met |
+
+The extracted wiring couples each phase line to ap and to an, and to bp and to bn, equally to
+within 0.0001 fF (0.72-0.77 fF each). The charge figure comes mostly from the extraction's junction
+areas, which Magic assigns per net and not per device type (doc/design-notes.md). The fault
+fault_layout (tests/faults/crossed_phases.patch) crosses one switch's phase pair in the script, and
+LVS catches it.
 
 ## Commands
 
@@ -82,12 +118,14 @@ faults, the datasheet) are listed in signoff/pending.
                     # supply current (tran) and the residual offset (offset)
     make test       # what CI runs before sign-off: every netlist from its schematic, the tcltest suite
     make sim BENCH=tran CORNER=tt    # one bench at one corner
+    make layout     # the drawn core, build/layout/odelia_inmod.gds and odelia_preamp.gds
+    make pictures   # doc/odelia_inmod.png and doc/odelia_preamp.png from the built layout
 
-`.ci/run` builds everything from source, runs `make test`, then `signoff run` on each configuration
+`.ci/run` builds everything from source (netlists and layout), runs `make test`, then `signoff run` on each configuration
 in signoff/ and prints signoff/pending and each configuration's wall time.
 
-The project needs **signoff**, the machine's sign-off command, with ngspice, xschem, tclsh and the
-IHP SG13G2 kit under `$PDK_ROOT`. signoff judges every row of the specification
+The project needs **signoff**, the machine's sign-off command, with ngspice, xschem, tclsh, Magic,
+KLayout (its Python module in `$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. signoff judges every row of the specification
 (signoff/odelia.limits.toml, a locked copy) on the benches in signoff/odelia.toml. Its last line is
 the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that every item that failed is
 listed, with its reason, in signoff/pending.
@@ -100,8 +138,9 @@ listed, with its reason, in signoff/pending.
 | spice/odelia.spice | the hand-written top level and its estimated wire loads |
 | benches/ | whole-circuit ngspice decks (tran, offset, ac, noise, loop-gain benches); benches/blocks/ the block benches; clock_pwl.tcl writes the benches' clocks |
 | meas/ | Tcl measurement: whole-period means, settling, limit cycle, ripple, phase margin, noise composition |
-| tests/ | tcltest cases of meas/ (`tclsh tests/all.tcl`), inputs in tests/cases/ |
-| signoff/ | odelia.toml (the sign-off configuration), odelia.limits.toml (locked), pending |
+| layout/ | core.tcl (the Magic script of the drawn core), extblock.py (EXTBlock over the rppd), png.py (the pictures) |
+| tests/ | tcltest cases of meas/ (`tclsh tests/all.tcl`), inputs in tests/cases/; faults/ the planted faults |
+| signoff/ | odelia.toml (the sign-off configuration), odelia.limits.toml (locked), odelia_core.toml (the drawn core, kind analog), pending |
 | docs/ | design-notes.md (failures, causes, fixes; simulation cost), review.md (findings R1-R7) |
 | doc/design_review.rst | cases of the second review of the plan and how the design answers them |
 

@@ -55,6 +55,67 @@ schematic netlists (build/xschem) under spice/odelia.spice unless a line says ot
    the switches on early and off late. Fix: out and outb both come from one core node (two and
    three inversions), so each switch turns on late and off early; the shifters add about 0.4 ns
    of dead time (clock bench).
+9. **Gate ends without a contact broke the implant rules.** With the gate contact on one side
+   only, so that drains and sources can leave on the other, the kit's generator put the guard ring
+   0.25 um from the bare gate end: pSD.i/i1 (PMOS) and pSD.j/j1 (NMOS) failed, 32 times each, in
+   the first odelia_inmod. Fix: every such device takes `set_y_to_guard 0.52`, which moves its ring
+   0.3 um further out (signoff drc on odelia_core).
+10. **Multi-finger devices with joined gates failed M2.b.** `conn_gates 1` draws a metal 2 gate strap
+   0.105 um from the ends of the drain and source strips (12 errors on a 20/2 um, five-finger
+   half). Fix: gates stay apart in the generator and a metal 3 strap over the gate contacts joins
+   them.
+11. **The rppd loads were no devices.** Magic writes rppd without EXTBlock (111/0), and LVS found
+   no rppd in odelia_preamp. Fix: layout/extblock.py adds EXTBlock to the built GDS over the
+   resistor poly, 0.18 um around it and with gaps under 0.31 um closed, as the kit's PCell draws it.
+   Magic draws the resistor body on PolyRes alone, so the body counts as poly there.
+12. **The preamp bench could not read an extracted netlist.** It took gm/ID from the device probe
+   `@n.xpre.xma1...`, and extracted devices are renumbered, so ngspice stopped. Fix: gm/ID from the
+   ports, gm = A/rout with rout from +-10 nA into the outputs and ID a quarter of the tails'
+   current; on the schematic at tt it equals the probe's 20.812 /V to the last digit.
+13. **The inmod bench found no operating point at ss_cold.** The phase chain's latches left the
+   operating point to a transient one, which stopped with "timestep too small". Fix: the clock
+   starts high and `.nodeset` parks the phases in p1, as the whole-circuit benches do.
+14. **Unequal gate tracks in odelia_preamp.** Each gate track first ran only between its own two
+   halves: ap 54 um, an 12 um, and the extracted ap carried 1.5 fF more than an (72.9 against
+   71.3 fF). Fix: all four tracks run the same length, ap and an outside and bp and bn inside, so
+   that each port's two inputs see the same neighbours: 75.46 against 75.40 fF.
+15. **Small metal 2 at the load heads.** The via stacks onto the first unit of each load side left
+   0.09 um2 of metal 2 (M2.d asks 0.144). Fix: a 0.4 um pad there.
+
+## Drawn core and its extraction
+
+All figures in this section come from `signoff extract` and `signoff sim` on signoff/odelia_core.toml
+(Magic extraction, capacitance only), except where a line names the schematic.
+
+Wiring capacitance from each phase line of odelia_inmod, in fF:
+
+| line | ap | an | bp | bn | inp | inn | fbp | fbn |
+|---|---|---|---|---|---|---|---|---|
+| p1 | 0.7674 | 0.7674 | 0.7670 | 0.7670 | 0.7963 | 0.7963 | 1.5436 | 1.5034 |
+| p1b | 0.7153 | 0.7153 | 0.7152 | 0.7152 | 0.7229 | 0.7229 | 0.7807 | 0.7513 |
+| p2 | 0.7161 | 0.7161 | 0.7160 | 0.7160 | 0.7311 | 0.7311 | 0.7825 | 0.7422 |
+| p2b | 0.7149 | 0.7149 | 0.7148 | 0.7148 | 0.7224 | 0.7224 | 0.7797 | 0.7503 |
+
+The mirror layout holds each phase line's coupling to ap and to an, to bp and to bn, and to inp
+and to inn equal to within 0.0001 fF, against the 0.3 fF that 5 uV of systematic offset allows
+(1 fF one-sided moves it by about 10 uV). fbp and fbn differ by up to 0.04 fF, since they cross
+the axis on two tracks at different heights; charge there reaches the input through the taps'
+5 kOhm, a tenth of the sensor's.
+
+The extraction gives each net's junction area and perimeter to one or a few of its devices, and
+not by device type: in odelia_inmod inn carries 45.5 um2 of NMOS and 20.4 um2 of PMOS junction and
+its mirror partner inp 10.2 and 55.7 um2, with the same total. The mirror nets therefore get
+unequal junction capacitance, which the layout does not have. That is most of inmod_charge: at
+ff_cold it reads -0.108 fC per edge; with every junction area of the extracted odelia_inmod set
+to 0 (the model then takes them from w), the same run gives 0.0015 fC (a hand run of the sign-off
+deck, build/signoff). The schematic gives 1e-7 fC or less at every corner. -0.108 fC is about
+0.5 uV of input offset (5 uV per fC).
+
+odelia_preamp on its extracted netlist gives the schematic's operating points to every printed
+digit at all four corners (A, gm/ID, output common mode and supply current): the extraction adds
+capacitance only. Its input nets carry 75.4-78.9 fF of wiring each (ap 75.46, an 75.40, bp 78.89,
+bn 78.90 fF), most of it to the common sources through the gate poly over the n-wells; pop and pon
+carry 85.5 and 86.7 fF, since the load chains of the two sides start on different units.
 
 ## Cost of a clock period
 
