@@ -11,7 +11,8 @@ proc snap {v} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -351,7 +352,7 @@ dict for {net x} $risers {
         set i [lindex [dict get $chains $net] 0]
         set yh [strip $i]
         lappend ys $yh
-        rect m3 [expr {-$reach - 0.15}] [expr {$yh - 0.15}] [expr {$x + 0.25}] [expr {$yh + 0.15}]
+        rect m3 [expr {min(-$reach, $x) - 0.15}] [expr {$yh - 0.15}] [expr {max(-$reach, $x) + 0.15}] [expr {$yh + 0.15}]
         via via1 [expr {-$reach}] $yh
         via via2 [expr {-$reach}] $yh
         rect m2 [expr {-$reach - 0.2}] [expr {$yh - 0.2}] [expr {-$reach + 0.2}] [expr {$yh + 0.2}]
