@@ -39,11 +39,6 @@ Xfbmod tp tn fbp fbn p1 p1b p2 p2b vdd vss odelia_fbmod
 * input pads to inmod (about 500 um each)
 Xwinp inp vss cparasitic c=50f
 Xwinn inn vss cparasitic c=50f
-* inmod to preamp gates (about 150 um)
-Xwap ap vss cparasitic c=15f
-Xwan an vss cparasitic c=15f
-Xwbp bp vss cparasitic c=15f
-Xwbn bn vss cparasitic c=15f
 * divider taps to fbmod to inmod (about 300 um)
 Xwtp tp vss cparasitic c=30f
 Xwtn tn vss cparasitic c=30f
