@@ -3,6 +3,7 @@
 #   make sim BENCH=tran CORNER=tt   one bench at one corner (signoff sim)
 #   make test                 what CI runs: netlists, tcltest suite, signoff on each configuration
 #   make layout               the drawn core (odelia_inmod, odelia_preamp) into build/layout
+#   make extracted            its extracted netlists, as the whole circuit simulates them
 #   make pictures             doc/odelia_inmod.png and doc/odelia_preamp.png from the built layout
 
 PDK ?= ihp-sg13g2
@@ -19,9 +20,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 DRAWN := odelia_inmod odelia_preamp
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+EXTRACTED := $(DRAWN:%=build/extracted/merged/%.spice)
 PICTURES := $(DRAWN:%=doc/%.png)
 
-.PHONY: all netlist sim test clean layout pictures
+.PHONY: all netlist sim test clean layout extracted pictures
 # The main job: the whole circuit at typical (gain, settling, supply current; then the offset).
 all: netlist
 	signoff sim signoff/odelia.toml tran --corner tt
@@ -50,6 +52,13 @@ $(LAYOUTS) &: layout/core.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1
 	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "no layout of $$cell"; tail build/layout/magic.log; exit 1; }; done
 	$(PYTHON_EXE) layout/extblock.py build/layout/odelia_preamp.gds
+
+# the drawn core as the whole circuit simulates it: Magic's extraction, parallel fingers merged
+extracted: $(EXTRACTED)
+
+$(EXTRACTED) &: $(LAYOUTS) $(NETLISTS) layout/merge_fingers.tcl
+	signoff extract signoff/odelia_core.toml $(DRAWN)
+	for cell in $(DRAWN); do tclsh layout/merge_fingers.tcl build/extracted/$$cell.spice build/extracted/merged/$$cell.spice || exit 1; done
 
 pictures: $(PICTURES)
 
