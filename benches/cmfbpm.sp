@@ -1,11 +1,4 @@
-* cmfbpm: common-mode loop gain of Gm1, loaded by its own C1 (40 pF per side), parked in p1.
-* ip and in driven by the preamplifier with its ports at vcm = 1.5 V; ib: 1 uA sunk as odelia_bias does.
-* The loop cmo -> cmi is broken for AC only: 1 GH closes it at DC, the AC test voltage reaches cmi
-* through 1 F. A 0 V source between c1p and c1n holds only their difference (the open-loop
-* differential gain ~1e5 has no DC point of its own; the main loop closes it in the whole circuit);
-* it carries no current for a common-mode signal.
-*   loop gain T = -v(cmo)/v(cmi); pm_deg = 180 + phase(T) where |T| = 1; cmfb_ugf_hz that frequency;
-*   cmfb_dc_db |T| at 1 Hz
+* odelia_gm1 common-mode loop gain, loaded by C1, parked in p1
 Vdd vdd 0 dc {vdd}
 Iib ib 0 dc 1u
 Vcm vcm 0 dc 1.5
@@ -14,9 +7,11 @@ Vp1 p1 0 dc {vdd}
 Vp1b p1b 0 dc 0
 Vp2 p2 0 dc 0
 Vp2b p2b 0 dc {vdd}
+* holds only the difference of c1p and c1n, which has no DC point of its own
 Vfl c1p c1n dc 0
 Xpre vcm vcm vcm vcm ip in ibp vdd 0 odelia_preamp
 Xdut ip in c1p c1n vcm cmo cmi ib p1 p1b p2 p2b vdd 0 odelia_gm1
+* loop broken for AC only
 Lbr cmo cmi 1G
 Cinj cmi inj 1
 Vinj inj 0 dc 0 ac 1

@@ -1,14 +1,3 @@
-# Figures of the whole-circuit tran bench from its table (benches/tran.sp writes tran.dat):
-#   gain_vv   (mean of the settled plateau - mean of the settled zero) / step, whole periods
-#   settle_ms time from the step until every period mean stays within 0.5% of the step's final value
-#   cycle_pct peak-to-peak of the period means over the last 1 ms, share of the step's final value
-#   idd_ua    vdd current over the last 1 ms, whole periods
-#   ripple_mv output ripple about its period mean, peak, over the last 1 ms
-#   vocm_v    output common mode over the last 1 ms
-#   tap_uv, tap_step_uv  the divider taps' differential voltage v(tp,tn), mean over the last period,
-#             and the difference of its means over that period's two halves (p1 and p2): a divider
-#             that flipped with the phases would step by 2*beta*vout there; a static one by ~0
-# Usage: tclsh meas/tran.tcl ?table? ; the table defaults to $SIGNOFF_DIR/tran.dat.
 set here [file dirname [file normalize [info script]]]
 source [file join $here odelia_meas.tcl]
 
@@ -37,6 +26,7 @@ if {[catch {
     set zero  [odelia_meas::window_mean $t $vod [expr {$tstep - 0.5e-3}] $tstep]
     set final [odelia_meas::window_mean $t $vod [expr {$tend - 1e-3}] $tend]
     set gain [expr {($final - $zero) / $vstep}]
+    # settling from period means; the limit cycle as their peak-to-peak over the last 1 ms
     set pm [odelia_meas::period_means $t $vod 0.0 $period $tend]
     set settle [odelia_meas::settle_time $pm $period $tstep $zero $final 0.005]
     set last {}

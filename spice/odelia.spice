@@ -1,20 +1,3 @@
-* ODELIA: chopper-stabilised, port-swapping instrumentation amplifier, G = 100.
-* Hand-written top level above the xschem leaf cells (build/xschem/odelia_*.spice).
-*
-* Signal path (loop of 3.2 in "Design of a CMOS instrumentation amplifier with programmable power
-* consumption and noise", Pisa, 2011):
-*   inmod (port swapping) -> preamp (two ports) -> Gm1 + C1 (demodulated, CMFB to vcm)
-*   -> Gm2 + C2 (each side compares c1 with its own output) -> two unity-gain buffers -> outp, outn
-*   static divider (G = 1 + 2 R2/R1 = 100) on the outputs, fbmod on its taps -> inmod's feedback inputs.
-* Phases: clk (vddc swing) -> nonov (sg13g2 gates on vddc) -> ph1, ph2 -> two level shifters -> p1,p1b,p2,p2b.
-*   p1 (clk high): ap,an = inp,inn; bp,bn = fbn,fbp; fbp,fbn = tp,tn; Gm1 demodulators straight.
-*   p2 (clk low):  ap,an = fbn,fbp; bp,bn = inn,inp; fbp,fbn = tn,tp; Gm1 demodulators crossed.
-*   Preamp sum v(pop,pon) = A[(ap-an)+(bp-bn)] = +A(vin - beta vout) in p1, -A(vin - beta vout) in p2.
-*   clk held high parks every modulator in p1.
-* vcm (1.5 V) is the divider's middle node k and Gm1's CMFB reference; ibias is 1 uA into odelia_bias.
-*
-* Wire loads: the kit's cparasitic on the nets that run between blocks, estimated from a floor plan
-* of about 400 um x 300 um (roughly 0.1 fF per um of minimum-width metal 2 over substrate).
 .subckt odelia inp inn outp outn vcm ibias clk vdd vddc vss
 * clock phases
 Xnonov clk ph1 ph2 vddc vss odelia_nonov
@@ -35,7 +18,8 @@ Xbufn c2n outn outn ib_bufn vdd vss odelia_buf
 * static feedback divider, feedback modulator on its taps
 Xdiv outp outn tp tn vcm vss odelia_div
 Xfbmod tp tn fbp fbn p1 p1b p2 p2b vdd vss odelia_fbmod
-* estimated wire loads
+* wire loads between blocks, from a floor plan of about 400 x 300 um (0.1 fF per um of metal 2);
+* the drawn core's own wiring comes with its extraction
 * input pads to inmod (about 500 um each)
 Xwinp inp vss cparasitic c=50f
 Xwinn inn vss cparasitic c=50f

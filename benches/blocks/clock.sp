@@ -1,14 +1,7 @@
-* odelia clock block bench: odelia_nonov and two odelia_ls, loaded as in the chip
-* Copy n runs on {vdd}; copy x runs on a fixed 3.6 V with the same {vddc}: at ss_cold it is the
-* weakest crossing (hv NMOS driven by 1.08 V against hv PMOS at 3.6 V). clk is 50 kHz, 5 ns edges,
-* vddc swing, through 1 kOhm per copy. Each phase line carries 0.4 pF, the upper estimate of the
-* switch gates of inmod, fbmod and Gm1's two switch matrices.
-* Figures: dead times in ns (vdd/2 crossings at the switch gates, vddc/2 at ph1/ph2), average
-* supply currents over three whole periods (2-62 us) in uA, out/outb skew and the worst level-shifter
-* delay (ph at vddc/2 to the switch gate at vdd/2) in ns, and clock_ok = 1
-* when every output of both copies swings to within 5% of each rail in each period.
+* odelia_nonov and two odelia_ls, loaded as in the chip
 Vdd_n vdd_n 0 {vdd}
 Vddc_n vddc_n 0 {vddc}
+* a second copy at 3.6 V with the corner's vddc: at ss_cold the weakest crossing
 Vdd_x vdd_x 0 3.6
 Vddc_x vddc_x 0 {vddc}
 Vclk clks 0 pulse(0 {vddc} 5u 5n 5n 9.995u 20u)

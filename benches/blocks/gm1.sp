@@ -1,25 +1,4 @@
-* odelia_gm1 block bench: transconductance, output resistance, output common mode, supply current
-* The cell parked in p1 (p1 = vdd, p1b = 0, p2 = 0, p2b = vdd), cmo tied to cmi, ip/in at 1.5 V
-* common mode moved by +-vd/2. ib: 1 uA sunk as odelia_bias does.
-* Outputs held: c1p and c1n at vcm +- vx through 0 V ammeters (Rsp, Rsn = 1 mOhm, Rfl open).
-* Outputs floating in common mode: Rsp, Rsn open, a floating source Vfl between c1p and c1n holds
-* only their difference (0 or 1.2 V); the open-loop difference itself (gain ~1e5) has no DC solution
-* worth reading, in the whole circuit the main loop closes it.
-*   gm1_us        d i(c1p) / d v(ip,in) at 0, outputs held at vcm (current into the C1 node)
-*   gm1_p2_us     the same, parked in p2: the opposite sign
-*   gm1_rout_gohm output resistance of one side, c1p and c1n driven in antiphase, AC at 1 mHz, from the
-*                 differential current (i(c1p) - i(c1n))/2: with the CM held, the CMFB's even-order
-*                 current is common to both sides and is not part of the differential gain
-*   gm1_loopgain  a1 = 2 * gm1 * rout
-*   gm1_vcm_v     output common mode, CM loop closed, outputs floating in common mode
-*   gm1_vcmfs_v   the same with the outputs 1.2 V apart (vcm +-0.6 V, full scale)
-*   gm1_swing_v   smallest |vx| at which gm1 has fallen by 10 % (held outputs: set by the devices'
-*                 cut-off, not by the cascodes leaving saturation)
-*   gm1_rswing_v  smallest |vx| at which rout has fallen to 50 GOhm (a1 = 3e4): the usable range
-*   gm1_idd_ua    Gm1's own supply current (the 1 uA that leaves through ib is the bias block's);
-*                 gm1_idd_tot_ua counts it too
-*   gm1_noise_uv  input-referred noise density at 50 kHz (the chopping frequency, where the chopped
-*                 devices' noise lands), uV/rtHz, outputs held
+* odelia_gm1 block bench: transconductance, output resistance, range, noise
 Vdd vdd 0 dc {vdd}
 Iib ib 0 dc 1u
 Vcm vcm 0 dc 1.5

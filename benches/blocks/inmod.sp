@@ -1,12 +1,4 @@
-* odelia_inmod block bench: switch on-resistance and the net differential charge injected per edge
-* r_on: the phases held at the rails, every input side at vcm = 1.5 V, 10 uA into each port; one
-* operating point in p1 and one in p2 cover the eight switches, and inmod_ron_ohm is the largest.
-* Injection: the phases from odelia_nonov and two odelia_ls as on the chip, clk 50 kHz at vddc swing
-* through 1 kOhm, inp and inn fed from vcm through the sensor's 50 kOhm, fbp and fbn through the
-* divider taps' 5 kOhm, the ports loaded by odelia_preamp. inmod_qinj_fc is the charge drawn
-* through inp's source resistor less inn's over four whole periods (eight edges, 40-120 us), per
-* edge; Rs * 2 fck turns it into input offset at 5 uV per fC. inmod_qinj_late_fc is the last two
-* periods alone, to show that the first ones have settled; inmod_qfb_fc is the same at fbp, fbn.
+* odelia_inmod block bench: on-resistance and injected charge
 .include "../../build/xschem/odelia_nonov.spice"
 .include "../../build/xschem/odelia_ls.spice"
 Vdd vdd 0 dc {vdd}

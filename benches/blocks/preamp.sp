@@ -1,10 +1,4 @@
-* odelia_preamp block bench: gain A of each port and gm/ID of the input devices (finding R3)
-* Ports at vcm = 1.5 V; a +-0.5 mV differential DC step on one port at a time gives its gain from the
-* operating points (A = dv(pop,pon)/dv(in)). gm/ID of an input device comes from the ports alone, so
-* that the extracted netlist, whose devices are renumbered, gives it too: gm = A/rout, with rout the
-* differential output resistance per side (+-10 nA into pop and pon), and ID a quarter of the tails'
-* current (the supply current less the 1 uA of the bias diode).
-* ib: 1 uA sunk as odelia_bias does. Outputs loaded by 0.5 pF each, about Gm1's input.
+* odelia_preamp block bench: gain of each port, gm/ID of the input devices
 .param vd = 1m
 Vcm cm 0 dc 1.5
 Vda ap cm dc 0
