@@ -1,16 +1,11 @@
-ODELIA whole circuit: input noise floor, an estimate from .noise with the modulators parked
-* ngspice has no periodic noise analysis, so floor_nv is an ESTIMATE, composed as chopping would,
-* from one .noise at 100 Hz and 50 kHz with every device's contribution (meas/noise.tcl):
-*   front end (inmod, preamp, Gm1, divider, fbmod, their bias), chopped: each device's thermal part
-*     at 100 Hz, input-referred, times (1 + its flicker-to-thermal ratio at fck = 50 kHz), since
-*     chopping moves its density at fck down to the baseband;
-*   back end (Gm2, the buffers, their bias, Gm1's cascodes and their gate bias), not chopped:
-*     each device whole at 100 Hz, input-referred;
-*   floor_nv = sqrt(front^2 + back^2) in nV/rtHz.
-* Input-referred means divided by the closed-loop gain at 100 Hz. The clock is held high (p1); the
-* 50 kOhm source resistors are noiseless (noisy=0), so the source's own noise is excluded.
-* meas/noise.tcl prints floor_nv, front_nv, back_nv, the largest contributors and a note that the
-* figure is an estimate; it fails on a negative contribution or on parts that do not add up.
+ODELIA whole circuit: input noise floor and band, an estimate from .noise with the modulators parked
+* ngspice has no periodic noise analysis, so every figure here is an ESTIMATE that meas/noise.tcl
+* composes as chopping would, from every device's contribution: the chopped front end (inmod,
+* preamp, Gm1, divider, fbmod, their bias) with its density at fck = 50 kHz, the back end (Gm2, the
+* buffers, their bias, Gm1's cascodes and their gate bias) whole at each frequency, both divided by
+* the closed-loop gain there. floor_nv is that density at 100 Hz; the band, 10 Hz up, gives the
+* density at 1 kHz and its integral to the -3 dB corner. The clock is held high (p1); the 50 kOhm
+* source resistors are noiseless (noisy=0), so the source's own noise is excluded.
 .include "../spice/odelia.spice"
 Vdd vdd 0 dc {vdd}
 Vddc vddc 0 dc {vddc}
@@ -30,9 +25,13 @@ Con outn 0 5p
 .control
 set sqrnoise
 set filetype=ascii
-* two points, 100 Hz and 50 kHz, with every device's contribution at each
+* the floor: 100 Hz and fck
 noise v(outp,outn) vin lin 2 100 50k 1
 setplot noise1
 write noise.raw all
+* the band: 10 Hz to 10 kHz, ten points a decade
+noise v(outp,outn) vin dec 10 10 10k 1
+setplot noise3
+write noise_band.raw all
 .endc
 .end

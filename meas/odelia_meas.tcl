@@ -1,11 +1,13 @@
 # odelia_meas: measurements that an ngspice deck cannot make by itself on a chopped output:
 # whole-period averages, settling time of the period-averaged output, peak-to-peak of period
-# averages, ripple about the period average, phase margin of a loop gain.
+# averages, ripple about the period average, phase margin of a loop gain; the -3 dB corner and band
+# integral of a spectrum.
 # Every procedure raises an error on input it cannot read; nothing returns a default figure.
 package provide odelia_meas 1.0
 
 namespace eval ::odelia_meas {
-    namespace export read_table window_mean period_means settle_time pkpk ripple_peak phase_margin
+    namespace export read_table window_mean period_means settle_time pkpk ripple_peak phase_margin \
+        power_at power_integral fall_crossing
 }
 
 # Read a table written by ngspice's wrdata with `set wr_vecnames` and `set wr_singlescale`:
@@ -157,4 +159,81 @@ proc ::odelia_meas::phase_margin {f mag ph} {
         }
     }
     error "phase_margin: the loop gain never falls through 0 dB"
+}
+
+# Checks a spectrum given as frequency and value lists: equal lengths, at least two points,
+# frequencies ascending and every value positive. Returns both lists as doubles.
+proc ::odelia_meas::Spectrum {who f y} {
+    set n [llength $f]
+    if {$n < 2 || $n != [llength $y]} { error "$who: frequency and value lists differ or are too short" }
+    set last 0.0
+    foreach fi $f yi $y {
+        if {![string is double -strict $fi] || ![string is double -strict $yi]} {
+            error "$who: '$fi $yi' is not a pair of numbers"
+        }
+        if {!($fi > $last)} { error "$who: frequencies do not ascend at $fi Hz" }
+        if {!($yi > 0)} { error "$who: value $yi at $fi Hz is not positive" }
+        set last $fi
+    }
+    list [lmap v $f {expr {double($v)}}] [lmap v $y {expr {double($v)}}]
+}
+
+# Index i of the segment [f(i), f(i+1)] that holds x, f ascending.
+proc ::odelia_meas::Segment {who f x} {
+    if {$x < [lindex $f 0] || $x > [lindex $f end]} {
+        error "$who: $x Hz is outside the spectrum's [lindex $f 0] to [lindex $f end] Hz"
+    }
+    set i 0
+    while {$i < [llength $f] - 2 && [lindex $f [expr {$i + 1}]] < $x} { incr i }
+    return $i
+}
+
+# Value at frequency x of a spectrum taken as a power law between neighbouring points.
+proc ::odelia_meas::power_at {f y x} {
+    lassign [Spectrum power_at $f $y] f y
+    set i [Segment power_at $f $x]
+    set f0 [lindex $f $i]; set f1 [lindex $f [expr {$i + 1}]]
+    set y0 [lindex $y $i]; set y1 [lindex $y [expr {$i + 1}]]
+    return [expr {$y0 * exp(log($y1 / $y0) * log($x / $f0) / log($f1 / $f0))}]
+}
+
+# Integral of a spectrum from its first frequency to fhi, the spectrum taken as a power law
+# between neighbouring points (exact for a white, 1/f or any power-law density).
+proc ::odelia_meas::power_integral {f y fhi} {
+    lassign [Spectrum power_integral $f $y] f y
+    set last [Segment power_integral $f $fhi]
+    set sum 0.0
+    for {set i 0} {$i <= $last} {incr i} {
+        set f0 [lindex $f $i]; set y0 [lindex $y $i]
+        set f1 [lindex $f [expr {$i + 1}]]; set y1 [lindex $y [expr {$i + 1}]]
+        set a [expr {log($y1 / $y0) / log($f1 / $f0)}]
+        if {$i == $last} {
+            set y1 [expr {$y0 * pow($fhi / $f0, $a)}]
+            set f1 $fhi
+        }
+        if {abs($a + 1) < 1e-9} {
+            set sum [expr {$sum + $y0 * $f0 * log($f1 / $f0)}]
+        } else {
+            set sum [expr {$sum + ($y1 * $f1 - $y0 * $f0) / ($a + 1)}]
+        }
+    }
+    return $sum
+}
+
+# First frequency at which y falls through level, interpolated as a power law; y must start above it.
+proc ::odelia_meas::fall_crossing {f y level} {
+    lassign [Spectrum fall_crossing $f $y] f y
+    set n [llength $f]
+    set level [expr {double($level)}]
+    if {!($level > 0)} { error "fall_crossing: level $level is not positive" }
+    if {[lindex $y 0] <= $level} { error "fall_crossing: the spectrum starts at or below $level" }
+    for {set i 0} {$i < $n - 1} {incr i} {
+        set y0 [lindex $y $i]; set y1 [lindex $y [expr {$i + 1}]]
+        if {$y0 > $level && $y1 <= $level} {
+            set f0 [lindex $f $i]; set f1 [lindex $f [expr {$i + 1}]]
+            set x [expr {log($level / $y0) / log($y1 / $y0)}]
+            return [expr {$f0 * pow($f1 / $f0, $x)}]
+        }
+    }
+    error "fall_crossing: the spectrum never falls to $level"
 }

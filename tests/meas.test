@@ -1,6 +1,6 @@
-# tcltest cases of meas/odelia_meas.tcl and meas/tran.tcl: signals with a known answer, tight
-# enough to catch a factor of 2, a swapped edge or sign; worst picks in both orders; missing and
-# garbled input, which must fail.
+# tcltest cases of meas/odelia_meas.tcl, meas/tran.tcl and meas/noise.tcl: signals with a known
+# answer, tight enough to catch a factor of 2, a swapped edge or sign; worst picks in both orders;
+# missing and garbled input, which must fail.
 package require tcltest 2
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -155,6 +155,67 @@ test pm-lengths {lists of unequal length fail} -body {
     odelia_meas::phase_margin {1 2 3} {10 0} {0 -10 -20}
 } -returnCodes error -match glob -result {*differ*}
 
+# --- power_at, power_integral, fall_crossing ------------------------------------------------------
+proc decade_grid {f0 f1 per} {
+    set f {}
+    set n [expr {int(round(log10($f1 / $f0) * $per))}]
+    for {set k 0} {$k <= $n} {incr k} { lappend f [expr {$f0 * pow(10.0, double($k) / $per)}] }
+    return $f
+}
+proc sample {f expression} {
+    set y {}
+    foreach x $f { lappend y [expr $expression] }
+    return $y
+}
+test power-at-flicker {a 1/f density read between its points} -body {
+    near [odelia_meas::power_at {10 100 1000} {1e-15 1e-16 1e-17} 316.2] [expr {1e-16 * 100 / 316.2}] 1e-22
+} -result 1
+test power-at-outside {a frequency outside the spectrum fails} -body {
+    odelia_meas::power_at {10 100} {1 2} 200
+} -returnCodes error -match glob -result {*outside*}
+test integral-white {a white density of 4e-17 from 10 Hz to 1 kHz: 4e-17 x 990} -body {
+    near [odelia_meas::power_integral {10 100 1000} {4e-17 4e-17 4e-17} 1000] [expr {4e-17 * 990}] 1e-20
+} -result 1
+test integral-flicker {1/f from 10 Hz to 500 Hz, which ends between points: 1e-14 ln 50} -body {
+    set f [decade_grid 10 1000 10]
+    near [odelia_meas::power_integral $f [sample $f {1e-14 / $x}] 500] [expr {1e-14 * log(50)}] 1e-19
+} -result 1
+test integral-rising {a density rising as f^2, as Gm2's flicker does through the first integrator} -body {
+    set f [decade_grid 10 1000 10]
+    near [odelia_meas::power_integral $f [sample $f {1e-18 * ($x / 10)**2}] 1000] \
+        [expr {1e-18 / 100 * (1000.0**3 - 10.0**3) / 3}] 1e-17
+} -result 1
+test integral-negative {a negative density fails} -body {
+    odelia_meas::power_integral {10 100 1000} {1e-17 -1e-17 1e-17} 1000
+} -returnCodes error -match glob -result {*not positive*}
+test integral-descending {frequencies that do not ascend fail} -body {
+    odelia_meas::power_integral {1000 100 10} {1e-17 1e-17 1e-17} 100
+} -returnCodes error -match glob -result {*do not ascend*}
+test integral-garbled {a value that is not a number fails} -body {
+    odelia_meas::power_integral {10 100 1000} {1e-17 abc 1e-17} 1000
+} -returnCodes error -match glob -result {*not a pair of numbers*}
+test integral-beyond {an upper end past the spectrum fails} -body {
+    odelia_meas::power_integral {10 100 1000} {1e-17 1e-17 1e-17} 2000
+} -returnCodes error -match glob -result {*outside*}
+test crossing-pole {a single pole at 1.234 kHz: its -3 dB corner, within 0.5%} -body {
+    set f [decade_grid 10 10000 10]
+    set y [sample $f {100 / sqrt(1 + ($x / 1234.0)**2)}]
+    near [odelia_meas::fall_crossing $f $y [expr {[lindex $y 0] / sqrt(2)}]] 1234 6
+} -result 1
+test crossing-peaking {Q = 2 peaks before it falls: the corner is 1.4845 f0, below the start's 3 dB} -body {
+    set f [decade_grid 10 10000 50]
+    set y [sample $f {1 / sqrt((1 - ($x / 1000.0)**2)**2 + ($x / 1000.0 / 2)**2)}]
+    near [odelia_meas::fall_crossing $f $y [expr {[lindex $y 0] / sqrt(2)}]] 1484.5 3
+} -result 1
+# as power laws, 10 to 2.5 over 1-4 Hz passes 5 at 2 Hz, and 10 to 1 over 1-100 Hz passes it at 4 Hz
+test crossing-first {of two falls through the level the first is taken, whichever is deeper} -body {
+    list [near [odelia_meas::fall_crossing {1 4 9 16 25} {10 2.5 10 1 10} 5] 2 1e-9] \
+         [near [odelia_meas::fall_crossing {1 100 200 300 400} {10 1 10 2.5 10} 5] 4 1e-9]
+} -result {1 1}
+test crossing-never {a gain that never falls 3 dB fails} -body {
+    odelia_meas::fall_crossing {10 100 1000} {100 99 98} 70.7
+} -returnCodes error -match glob -result {*never falls*}
+
 # --- read_table -------------------------------------------------------------------------------------
 test table-good {a good table reads by column name} -body {
     set d [odelia_meas::read_table [file join $cases good.dat]]
@@ -224,11 +285,78 @@ proc noise_figs {dir} {
     foreach {all n v} [regexp -all -inline -line {^(\S+) = (\S+)$} $out] { dict set r $n $v }
     return $r
 }
+# tests/cases/noise_known with a band written here: closed-loop gain 100 / sqrt(1 + (f/1 kHz)^2);
+# the preamp device's thermal part is 1e-17 V^2/Hz at the input (x 1.1 with its flicker at fck),
+# the Gm2 device's 4e-17 (f/100 Hz), rising as a back end does. The density is then
+# sqrt(1.1e-17 + 4e-19 f): 20.27 nV/rtHz at 1 kHz; the corner is 1000.1 Hz and the integral to it
+# sqrt(1.1e-17 x 990.1 + 2e-19 (1000.1^2 - 100)) = 0.4592 uV.
+proc write_band {dir {start 10} {corner 1000.0} {garble 0}} {
+    file mkdir $dir
+    file copy -force [file join $::cases noise_known noise.raw] [file join $dir noise.raw]
+    set names {frequency inoise_spectrum onoise_n.xamp.xgm2.xm1.nsg13_hv_nmos
+        onoise_n.xamp.xpre.xma1.nsg13_hv_pmos onoise_n.xamp.xpre.xma1.nsg13_hv_pmos_flicker onoise_spectrum}
+    set f [decade_grid $start [expr {$start * 1000}] 10]
+    set fh [open [file join $dir noise_band.raw] w]
+    puts $fh "Title: a two-device band with a known answer\nDate: none"
+    puts $fh "Plotname: Noise Spectral Density Curves - (V^2 or A^2)/Hz\nFlags: real"
+    puts $fh "No. Variables: [llength $names]\nNo. Points: [llength $f]\nVariables:"
+    set k 0
+    foreach n $names { puts $fh "\t$k\t$n\t[expr {$k ? {voltage^2-density} : {frequency grid=3}}]"; incr k }
+    puts $fh "Values:"
+    set p 0
+    foreach x $f {
+        set g2 [expr {1e4 / (1 + ($x / $corner)**2)}]
+        set back [expr {$g2 * 4e-17 * $x / 100}]
+        set flick [expr {$g2 * 1e-17 * 100 / $x}]
+        set front [expr {$g2 * 1e-17 + $flick}]
+        set on [expr {$back + $front}]
+        set vals [list $x [expr {$on / $g2}] $back $front $flick $on]
+        if {$garble && $p == 5} { lset vals 3 1.0e-1x }
+        puts $fh " $p\t[lindex $vals 0]"
+        foreach v [lrange $vals 1 end] { puts $fh "\t$v" }
+        puts $fh ""
+        incr p
+    }
+    close $fh
+}
 test noise-known {noise.tcl composes a known record} -body {
-    set r [noise_figs [file join $cases noise_known]]
+    set dir [file join $tmp noise_known]
+    write_band $dir
+    set r [noise_figs $dir]
     list [near [dict get $r front_nv] 3.317 0.002] [near [dict get $r back_nv] 3.162 0.002] \
          [near [dict get $r floor_nv] 4.583 0.002]
 } -result {1 1 1}
+test noise-band-known {noise.tcl composes a known band: corner, density at 1 kHz, integral, table} -body {
+    set dir [file join $tmp noise_band_known]
+    write_band $dir
+    set r [noise_figs $dir]
+    set t [odelia_meas::read_table [file join $dir noise_band.dat]]
+    list [near [dict get $r noise_f3db_hz] 1000.1 1] [near [dict get $r noise_1khz_nv] 20.273 0.01] \
+         [near [dict get $r noise_band_uv] 0.4592 0.002] [near [dict get $r floor_nv] 4.583 0.002] \
+         [dict keys $t] [near [lindex [dict get $t density_nv] 0] 3.873 0.002] \
+         [near [lindex [dict get $t freq_hz] end] 1000.1 1]
+} -result {1 1 1 1 {freq_hz density_nv front_nv back_nv gain_vv} 1 1}
+test noise-band-missing {a record without its band fails} -body {
+    set dir [file join $tmp noise_band_missing]
+    write_band $dir
+    file delete [file join $dir noise_band.raw]
+    noise_figs $dir
+} -returnCodes error -match glob -result {*cannot read*noise_band.raw*}
+test noise-band-start {a band that does not start at 10 Hz fails} -body {
+    set dir [file join $tmp noise_band_start]
+    write_band $dir 20
+    noise_figs $dir
+} -returnCodes error -match glob -result {*does not start at 10 Hz*}
+test noise-band-flat {a band whose gain never falls 3 dB fails} -body {
+    set dir [file join $tmp noise_band_flat]
+    write_band $dir 10 1e9
+    noise_figs $dir
+} -returnCodes error -match glob -result {*never falls*}
+test noise-band-garbled {a garbled value in the band fails} -body {
+    set dir [file join $tmp noise_band_garbled]
+    write_band $dir 10 1000.0 1
+    noise_figs $dir
+} -returnCodes error -match glob -result {*is not a number*}
 test noise-negative {a negative contribution fails} -body {
     noise_figs [file join $cases noise_negative]
 } -returnCodes error -match glob -result {*negative*}
