@@ -12,13 +12,13 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCH ?= tran
 CORNER ?= tt
 
-.PHONY: all netlist sim test clean
+.PHONY: all netlist sim test clean crossings
 # The main job: the whole circuit at typical (gain, settling, supply current; then the offset).
 all: netlist
 	signoff sim signoff/odelia.toml tran --corner tt
 	signoff sim signoff/odelia.toml offset --corner tt
 
-CLOCKS := build/clk/clk_tran.inc build/clk/clk_offset.inc
+CLOCKS := build/clk/clk_tran.inc build/clk/clk_offset.inc build/clk/clk_fullscale.inc
 
 netlist: $(NETLISTS) $(CLOCKS)
 
@@ -42,3 +42,20 @@ test: netlist
 
 clean:
 	rm -rf build
+
+# Each block's shortest bench, the loop-gain benches and the closed loop's AC at the crossings of
+# benches/crossings.toml, outside CI: a copy of the sign-off configuration with those corners added,
+# in build/crossings. signoff prints each row as met or missed; a run that fails stops the target.
+CROSS_BENCHES := preamp div gm1 gm2 buf clock bufpm cmfbpm gm2pm ac
+CROSS_CORNERS := ff_hot_low ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_wcs
+crossings: netlist
+	@mkdir -p build/crossings
+	sed 's|^include = .*|&\nname = "odelia_crossings"|' signoff/odelia.toml >build/crossings/odelia_crossings.toml
+	cat benches/crossings.toml >>build/crossings/odelia_crossings.toml
+	signoff validate build/crossings/odelia_crossings.toml
+	@rm -f build/crossings/runs.log
+	@for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do \
+	  signoff sim build/crossings/odelia_crossings.toml $$bench --corner $$corner 2>&1 \
+	    | tee -a build/crossings/runs.log; done; done
+	@grep -E '^row .*, missed' build/crossings/runs.log || true
+	@! grep -q -E 'exit code|[Ee]rror' build/crossings/runs.log

@@ -87,7 +87,10 @@ proc ::odelia_meas::period_means {t y t0 period tend} {
     set out {}
     for {set k 0} {$k < $nper} {incr k} {
         set a [expr {$t0 + $k * $period}]
-        lappend out $a [window_mean $t $y $a [expr {$a + $period}]]
+        set b [expr {$a + $period}]
+        # the last period ends at tend, not a rounding error past it
+        if {$b > $tend && $b - $tend < 1e-12} { set b $tend }
+        lappend out $a [window_mean $t $y $a $b]
     }
     return $out
 }

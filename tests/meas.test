@@ -239,4 +239,119 @@ test noise-missing {no record fails} -body {
     noise_figs [file join $cases nothing_here]
 } -returnCodes error -match glob -result {*cannot read*}
 
+# --- meas/fullscale.tcl --------------------------------------------------------------------------------
+# A synthetic record on the bench's timing: 0 V until vddc at 62 us, then an exponential start-up
+# to +0.998 V (tau ts, 120 us), the overload clipped at 1.72 V (common mode 1.47 V) from 2.5 ms, and
+# an exponential recovery from the clip to -0.999 V (tau tr, 120 us) from the release at 3.0 ms, with
+# a +-1 mV chopper square wave; gain (0.998 + 0.999) / 20 mV = 99.85. slope adds a ramp of that many
+# V/s to the last 0.4 ms of one plateau (pos or neg).
+proc write_fullscale {file args} {
+    set o [dict merge {ts 120e-6 tr 120e-6 slope 0 on pos drop {} tend 6.0e-3} $args]
+    dict with o {}
+    set cols {time vod voc idd}
+    set fh [open $file w]
+    puts $fh [join [lsearch -all -inline -not -exact $cols $drop] " "]
+    set npt [expr {int(round($tend / 0.25e-6))}]
+    for {set i 0} {$i <= $npt} {incr i} {
+        set t [expr {$i * 0.25e-6}]
+        set ph [expr {fmod($t, 20e-6) < 10e-6 ? 1e-3 : -1e-3}]
+        set voc 1.5
+        if {$t <= 62e-6} {
+            set v 0.0; set ph 0.0
+        } elseif {$t <= 2.5e-3} {
+            set v [expr {0.998 * (1 - exp(-($t - 62e-6) / $ts))}]
+            if {$on eq "pos" && $t > 2.1e-3} { set v [expr {$v + $slope * ($t - 2.1e-3)}] }
+        } elseif {$t <= 3.0e-3} {
+            set v 1.72; set voc 1.47
+        } else {
+            set v [expr {-0.999 + (1.72 + 0.999) * exp(-($t - 3.0e-3) / $tr)}]
+            if {$on eq "neg" && $t > 5.6e-3} { set v [expr {$v + $slope * ($t - 5.6e-3)}] }
+        }
+        set row [dict create time $t vod [expr {$v + $ph}] voc $voc idd 23e-6]
+        set out {}
+        foreach c $cols { if {$c ne $drop} { lappend out [dict get $row $c] } }
+        puts $fh [join $out " "]
+    }
+    close $fh
+}
+# settling of period means (periods from 0, every 20 us) of final*(1 - exp(-(t - t0)/tau)) after t0,
+# band tol*|final|, judged from the first period that starts after t0: returns the time from t0
+proc expsettle_from {t0 tau P tol} {
+    set last $t0
+    for {set k 0} {$k < 1000} {incr k} {
+        set a [expr {$k * $P}]
+        if {$a < $t0} continue
+        set m [expr {1 - $tau/$P*(exp(-($a - $t0)/$tau) - exp(-($a + $P - $t0)/$tau))}]
+        if {abs($m - 1) > $tol} { set last [expr {$a + $P}] }
+    }
+    expr {$last - $t0}
+}
+# recovery from a level r (share of the final value) towards 1 with tau
+proc expsettle_back {t0 tau P tol r} {
+    set last $t0
+    for {set k 0} {$k < 1000} {incr k} {
+        set a [expr {$t0 + $k * $P}]
+        set m [expr {1 + ($r - 1)*$tau/$P*(exp(-($a - $t0)/$tau) - exp(-($a + $P - $t0)/$tau))}]
+        if {abs($m - 1) > $tol} { set last [expr {$a + $P}] }
+    }
+    expr {$last - $t0}
+}
+proc fullscale_figs {file} {
+    set out [exec tclsh [file join $::root meas fullscale.tcl] $file]
+    set r {}
+    foreach {all n v} [regexp -all -inline -line {^(\S+) = (\S+)$} $out] { dict set r $n $v }
+    return $r
+}
+test fullscale-known {fullscale.tcl on a known record: gain, start-up, recovery, the overload's outputs} -body {
+    set f [file join $tmp fullscale_known.dat]
+    write_fullscale $f
+    set r [fullscale_figs $f]
+    set su [expr {1e3 * [expsettle_from 62e-6 120e-6 20e-6 0.005]}]
+    set rc [expr {1e3 * [expsettle_back 3.0e-3 120e-6 20e-6 0.005 [expr {-1.72/0.999}]]}]
+    list [near [dict get $r gain_fs_vv] 99.85 0.001] [near [dict get $r startup_ms] $su 1e-6] \
+         [near [dict get $r recovery_ms] $rc 1e-6] [expr {$su > 0.55 && $su < 0.75 && $rc > 0.65 && $rc < 0.85}] \
+         [near [dict get $r over_outp_v] 2.33 1e-4] [near [dict get $r over_outn_v] 0.61 1e-4] \
+         [near [dict get $r idd_ua] 23 1e-6] [expr {[dict get $r drift_pct] < 1e-4}]
+} -result {1 1 1 1 1 1 1 1}
+# the +10 mV plateau is then 6e-5 short of its final value, which may move the figure by a period
+test fullscale-slower {twice the time constants: start-up and recovery as their closed forms} -body {
+    set f [file join $tmp fullscale_slow.dat]
+    write_fullscale $f ts 240e-6 tr 240e-6
+    set r [fullscale_figs $f]
+    list [near [dict get $r startup_ms] [expr {1e3 * [expsettle_from 62e-6 240e-6 20e-6 0.005]}] 0.0201] \
+         [near [dict get $r recovery_ms] [expr {1e3 * [expsettle_back 3.0e-3 240e-6 20e-6 0.005 [expr {-1.72/0.999}]]}] 0.0201]
+} -result {1 1}
+test fullscale-drift-neg {a plateau still moving at -10 mV sets drift_pct: 1 V/s over 0.2 ms of 0.999 V} -body {
+    set f [file join $tmp fullscale_dneg.dat]
+    write_fullscale $f slope 1.0 on neg
+    set r [fullscale_figs $f]
+    list [near [dict get $r drift_pct] [expr {100 * 0.2e-3 / 0.999}] 0.002] \
+         [expr {[dict get $r drift_pos_pct] < 1e-4}]
+} -result {1 1}
+test fullscale-drift-pos {the same ramp on the +10 mV plateau, the other order} -body {
+    set f [file join $tmp fullscale_dpos.dat]
+    write_fullscale $f slope -1.0 on pos
+    set r [fullscale_figs $f]
+    list [near [dict get $r drift_pct] [expr {100 * 0.2e-3 / 0.998}] 0.002] \
+         [expr {[dict get $r drift_neg_pct] < 1e-4}]
+} -result {1 1}
+test fullscale-unsettled {a start-up too slow to settle before the plateau's windows fails} -body {
+    set f [file join $tmp fullscale_unsettled.dat]
+    write_fullscale $f ts 500e-6
+    fullscale_figs $f
+} -returnCodes error -match glob -result {*has not settled*}
+test fullscale-short {a record cut short fails} -body {
+    set f [file join $tmp fullscale_short.dat]
+    write_fullscale $f tend 5.5e-3
+    fullscale_figs $f
+} -returnCodes error -match glob -result {*before 6.0e-3 s*}
+test fullscale-missing-column {a record without the supply current fails} -body {
+    set f [file join $tmp fullscale_noidd.dat]
+    write_fullscale $f drop idd
+    fullscale_figs $f
+} -returnCodes error -match glob -result {*column idd is missing*}
+test fullscale-no-file {no record fails} -body {
+    fullscale_figs [file join $tmp nothing.dat]
+} -returnCodes error -match glob -result {*cannot read*}
+
 cleanupTests
