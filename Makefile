@@ -1,10 +1,11 @@
 # ODELIA: build the netlists from the xschem schematics, run the benches, run the tests.
 #   make                      the whole circuit at typical: gain, offset and supply current
 #   make sim BENCH=tran CORNER=tt   one bench at one corner (signoff sim)
-#   make test                 what CI runs: netlists, tcltest suite, signoff on each configuration
+#   make test                 netlists and the tcltest suite, as CI runs them before sign-off
 #   make layout               the drawn core (odelia_inmod, odelia_preamp) into build/layout
 #   make extracted            its extracted netlists, as the whole circuit simulates them
 #   make pictures             doc/odelia_inmod.png and doc/odelia_preamp.png from the built layout
+#   make crossings            block benches at the crossings beyond the locked corners, outside CI
 
 PDK ?= ihp-sg13g2
 export PDK
@@ -25,9 +26,11 @@ PICTURES := $(DRAWN:%=doc/%.png)
 
 .PHONY: all netlist sim test clean layout extracted pictures crossings
 # The main job: the whole circuit at typical (gain, settling, supply current; then the offset).
-all: netlist
+all: netlist extracted
+	@echo "tran at tt: gain, settling, supply current (about 10 minutes of one core)"
 	signoff sim signoff/odelia.toml tran --corner tt
-	signoff sim signoff/odelia.toml offset --corner tt
+	@echo "offset at tt, no mismatch (about 3 minutes)"
+	signoff sim signoff/odelia.toml offset --corner tt --samples 0
 
 CLOCKS := build/clk/clk_tran.inc build/clk/clk_offset.inc build/clk/clk_fullscale.inc
 

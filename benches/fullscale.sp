@@ -10,12 +10,15 @@ Vdd vdd 0 pwl(0 0 10u {vdd})
 Vddc vddc 0 pwl(0 0 62u 0 67u {vddc})
 Iib vdd ibias pwl(0 0 10u 1u)
 
-* source: +10 mV from the start, the overload, then -10 mV
+* source: 50 kOhm per side, 2 pF of sensor and pad at each pin; +10 mV from the start, the
+* overload, then -10 mV
 Vcm vcm 0 pwl(0 0 10u 1.5)
 Vsp sp vcm pwl(0 {vfs/2} {tover} {vfs/2} {tover+100n} {vover/2} {trelease} {vover/2} {trelease+100n} {-vfs/2})
 Vsn sn vcm pwl(0 {-vfs/2} {tover} {-vfs/2} {tover+100n} {-vover/2} {trelease} {-vover/2} {trelease+100n} {vfs/2})
 Rsp sp inp 50k
 Rsn sn inn 50k
+Cpp inp 0 2p
+Cpn inn 0 2p
 
 * the clock: an explicit PWL written by benches/clock_pwl.tcl, its high level following vddc
 .include "../build/clk/clk_fullscale.inc"
@@ -25,7 +28,7 @@ Cop outp 0 5p
 Con outn 0 5p
 .control
 save v(outp) v(outn) i(vdd) v(xamp.c1p) v(xamp.c1n) v(xamp.c2p) v(xamp.c2n) v(xamp.p1) v(xamp.p2) v(xamp.cm1)
-tran 20n 6m 0 1u
+tran 20n 6m 0 0.2u
 let vod = v(outp)-v(outn)
 let voc = (v(outp)+v(outn))/2
 let idd = -i(vdd)

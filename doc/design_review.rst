@@ -1,43 +1,116 @@
-Design review: cases held for the plan
-======================================
+Design review
+=============
 
-Cases from a second review of the plan, found by reading the plan and the specification. Each
-entry says what the case is, how the project answers it, and which bench or row shows it.
+The plan was reviewed before any circuit existed (findings R1-R7 and the cases S1-S3), and the first
+whole circuit was reviewed again (D1-D7). Each line gives the failing case, its severity, the fix or
+the reason for none, and the test or run that covers it. "CI" is ``signoff run`` on
+signoff/odelia.toml and signoff/odelia_core.toml in ``.ci/run``; its figures stand in README.md.
+"tt run" is ``signoff sim signoff/odelia.toml BENCH --corner tt``.
 
-1. Level shifters at high vdd with low vddc
--------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
 
-vdd (3.0-3.6 V) and vddc (1.08-1.32 V) are separate supplies, but the locked corners move them
-together. In a cross-coupled shifter the hv NMOS, driven from vddc, must overpower an hv PMOS whose
-overdrive grows with vdd; at 3.6 V with 1.08 V, slow and cold, a shifter sized only for 3.0/1.08 V
-can stick or lose the dead time to its delay skew.
-
-Answer: odelia_ls is sized for that crossing (NMOS pull-downs 4/0.45 um against PMOS loads
-0.3/1 um: about 110 uA against 34 uA at ss, 0 C, Vgs 1.08 V and 3.6 V), and both of its outputs
-are taken from one core node, so that each switch turns on late and off early. The clock block
-bench (benches/blocks/clock.sp) runs a second copy of the phase chain on a fixed 3.6 V with the
-corner's vddc; at ss_cold that copy is the crossing 3.6 V / 1.08 V, slow, 0 C. Project rows in
-signoff/odelia.toml: ls_cross_dead (dead time at the switch gates of that copy >= 2 ns) and
-clock_switching (every phase line of both copies swings rail to rail).
-
-2. gain_vv needs a settled zero reading
-----------------------------------------
-
-With the step 0.5 ms after chopping starts, the chopped offset is still settling when the zero
-is read, and an allowed offset then hides a gain error beyond 0.3%; reading gain as the final
-output over 2 mV is worse.
-
-Answer: benches/tran.sp holds 0 V for 2.5 ms, then steps 2 mV; meas/tran.tcl takes the zero
-reading as the mean of the last 0.5 ms before the step and the plateau as the mean of the last
-1 ms, both over whole clock periods, and gain_vv = (plateau - zero) / 2 mV.
-
-3. Clock duty and the residual offset
---------------------------------------
-
-The phases follow the high and low times of clk, so the front end's raw offset Vos cancels only to
-Vos*(2D-1). The plan stated no duty limit and its benches used a symmetrical clock.
-
-Answer: the accepted clk duty range is 49.5% to 50.5% high, an interface condition of the IP
-(README, datasheet). Its term in the random-offset budget is raw offset (3 sigma) times 0.01. The
-offset bench (benches/offset.sp), which serves offset_mc and offset_sys, runs at the limit of
-the range, 49.5% high, and prints the raw, unchopped offset of each sample beside the residual.
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - fbmod ahead of the divider flips the rppd string every half period; its capacitance and
+       fbmod's r_on raise the gain by 0.25-1.6%
+     - high
+     - fbmod sits on the divider's taps; the divider is static
+     - gain row at every corner (CI); div block bench prints the ratio; tran prints tap_step_uv
+       (0.04 uV at tt against 4000 uV for a flipping divider)
+   * - R2
+     - Gm1's current sources after one demodulator are not chopped: offset_mc 170-300 uV
+     - high
+     - two switch matrices, so every current-carrying device of Gm1 but its cascodes is chopped
+     - offset_mc (CI); benches/blocks/gm1mm.sp: 30 samples at tt, 1.66 mV sigma at Gm1's input
+       unchopped against 3.6 uV chopped (stretch row gm1_chopped_offset)
+   * - R3
+     - the first preamp pair sat in moderate inversion: A about 11, noise 55-63 nV/rtHz at ss_hot
+     - high
+     - 200/2 um pairs in weak inversion, now at 3 uA a device
+     - preamp block bench (A, gm/ID) at every corner; noise row (CI)
+   * - R4
+     - the plan's -3 dB formula was off by 2
+     - high
+     - f3dB ~ sqrt(2) beta A Gm1 / (pi C1)
+     - bw row at every corner (CI); the model's tcltest of this formula comes with the model
+   * - R5
+     - Gm2 built as a summing stage has no output common-mode control
+     - high
+     - Gm2 compares C1 with its own output on each side
+     - gm2_pm at every corner; function_tt; tran prints vocm_v (1.502 V at tt)
+   * - R6
+     - full-scale swing and overload had no headroom and no bench
+     - medium
+     - the fullscale bench; the buffer's pull-up raised to 2.5 uA
+     - fullscale rows fullscale_gain, overload_recovery, startup, fullscale_settled (CI)
+   * - R7
+     - the verification would not fit CI's 30 minutes
+     - medium
+     - a short gate chain, explicit PWL clocks, fixed tolerances, parallel fingers of the extracted
+       core merged
+     - .ci/run prints the wall time of each configuration; doc/design-notes.md records the cost
+       of a period and the offset at reltol 1e-3, 1e-4 and 1e-5
+   * - S1
+     - a level shifter sized for 3.0 V / 1.08 V sticks or loses its dead time at 3.6 V / 1.08 V,
+       slow and cold
+     - high
+     - odelia_ls sized for that crossing; out and outb from one core node
+     - ls_cross_dead and clock_switching at every corner (CI); fault_circuit plants a strong PMOS
+       load, which clock_switching catches
+   * - S2
+     - a gain read 0.5 ms after chopping starts includes the settling offset
+     - medium
+     - tran holds 0 V for 2.5 ms; gain from whole-period means of two settled windows
+     - gain row (CI); tcltest tran-known
+   * - S3
+     - the raw offset cancels only to raw x (2D - 1), and no duty limit was stated
+     - medium
+     - the accepted duty is 49.5-50.5% high; the offset bench runs at 49.5%
+     - offset_mc (CI)
+   * - D1
+     - the offset bench reported a transient: two windows of one sample differed by 28 uV
+     - high
+     - C1 and C2 start where the parked loop holds them; two late windows are compared
+     - rows offset_settled (every corner) and offset_settled_mc (30 samples), within 1 uV (CI)
+   * - D2
+     - offset_sys cannot fail on a mirror-symmetric schematic
+     - medium-high
+     - offset_sys judged on the extracted core; +-1 fF from p1 to ap, an, bp and bn moves it by
+       about 10 uV per fF, so the inmod layout holds each phase line's coupling to each pair equal
+       within 0.0001 fF
+     - offset_sys at every corner on the extracted core (CI); the +-1 fF runs, once, outside CI
+       (doc/design-notes.md)
+   * - D3
+     - the back end's noise rises in band: 91 nV/rtHz at 1 kHz, ss_hot
+     - medium
+     - Gm2's mirrors long and in strong inversion, cascoded
+     - noise bench prints the density from 10 Hz to f3dB and its integral (CI)
+   * - D4
+     - Gm2's offset was 26 mV sigma a side
+     - medium-low
+     - as D3: 2.09 mV sigma
+     - gm2 block bench with 30 samples, stretch row gm2_offset (CI)
+   * - D5
+     - overload clipped one-sided at ss_cold (2.33 V against 0.61 V)
+     - low
+     - the buffer's class-A pull-up from 1.5 to 2.5 uA
+     - fullscale bench prints the outputs at the end of the overload; overload_recovery (CI)
+   * - D6
+     - with vddc after vdd the level shifters start undefined and both phases may be on
+     - low
+     - none in the circuit: at power-up both phase lines sit at vdd until vddc comes, which
+       shorts the modulators' sides together but harms nothing; the loop then starts from there
+     - fullscale bench powers vdd up first and vddc 50 us later; startup row (CI)
+   * - D7
+     - the repository read less well than its circuits
+     - low
+     - one review table and one doc/ folder; clocks generated into build/; files open with their
+       title; nonov_dead_max carries its real reason; the gm2 bench feeds rows; ``make`` says
+       what it runs
+     - reading the repository

@@ -82,6 +82,55 @@ schematic netlists (build/xschem) under spice/odelia.spice unless a line says ot
 15. **Small metal 2 at the load heads.** The via stacks onto the first unit of each load side left
    0.09 um2 of metal 2 (M2.d asks 0.144). Fix: a 0.4 um pad there.
 
+16. **The offset bench read a transient, not the offset.** Means over 0.6-0.8 ms and 0.8-1.2 ms
+   differed by up to 28 uV over the 30 samples of the first landing's CI run. Cause: Gm2 is not
+   chopped, so chopping holds C1 at Gm2's offset to the output (26 mV sigma a side with the first
+   Gm2), and the preset of C1 at vcm left the loop to slew there. Fix: the bench first solves the
+   parked operating point, then starts C1 and C2 where that point holds them, each side moved by
+   half the parked output so that the outputs start at zero (`alterparam`, `reset`, `.ic`), and
+   prints offset_drift_uv, the mean over 1.0-1.2 ms less that over 0.8-1.0 ms; the rows
+   offset_settled and offset_settled_mc hold it within 1 uV at every corner and sample. Mismatch
+   sample 14 at tt, which had moved from +13.3 to -2.3 uV, now reads -7.0 uV with a drift of 0.22 uV
+   (scratch run of the sign-off deck, schematic). The 30.4 uV of offset_mc in the first landing came
+   from the unsettled bench and is withdrawn.
+17. **Gm2's offset and back-end noise.** Gm2's NMOS mirrors (2/8 um at 0.25 uA, moderate inversion)
+   gave 26 mV sigma of offset a side and most of the back end's noise. Fix: wide-swing cascoded
+   mirrors with 4/200 um bottoms in strong inversion (gm about 0.55 uS), 4/8 um cascodes on a long
+   1/200 um bias diode, and 24/48 um tails. Offset a side 2.09 mV sigma (gm2 bench, 30 samples,
+   tt), back end at 100 Hz 4.1 nV/rtHz at ss_hot against 20.2 (noise bench, schematic). A first
+   1/100 um cascode-bias diode left the mirror bottoms 15 mV into triode; 200 um gives about
+   0.1 V of margin at every corner. The mirrors' 8 pF of gate capacitance adds a pole near 12 kHz:
+   gm2_pm loses about 2 deg and f3dB rises 2-3%.
+18. **The simulator stopped at clock edges, "trouble with node inp".** The first landing's tran deck
+   at ff_cold with a 10 mV step stopped at 2.81 ms (reproduced on that netlist in a scratch run),
+   and mismatch samples 21 and 25 of the offset bench stopped at 0.31 ms and 9.9 us. In the
+   reproduced case the failing step is the first after the breakpoint where a falling clk edge
+   begins: no phase line has moved yet, and inp sits at its settled 1.5050 V. Newton then fails at
+   inp on every cut of the step down to 1e-18 s. inp is the circuit's least anchored node: 50 kOhm
+   to the source and only its 50 fF wire load and junctions to ground, against eight switch and
+   dummy channels (four of them fully on with drain and source both on inp). The bench input had no
+   capacitance that a real input has. Fix, as a bench convention: 2 pF from each input pin to
+   ground, for the sensor's lead and the bond pad with its protection. The same ff_cold case then
+   runs past 3.2 ms (1 pF already did), sample 25 passes the edge that stopped it, and the 2 pF do
+   not hide the source-RC gain error, since the average current that recharges a port through
+   50 kOhm is the same with a reservoir at the pin. Tolerances (reltol 1e-4) and gmin also moved
+   single failures, as in failure 2, without removing the cause.
+19. **Power-up stopped at node ibias.** The fullscale bench, which ramps vdd, ibias and vcm from 0 V
+   and vddc 50 us later, stopped at 62.7 us (the start of the vddc ramp) or 92 us, "trouble with
+   node ibias", on the schematic and on the extracted core alike; a capacitance at ibias, reltol
+   1e-4, gmin 1e-9 or 1e-11 and a 0.5 us maximum step each left a stop. During power-up the phase
+   lines sit at vdd together and C1 charges from 0 V, and with a 1 us maximum step the predictor
+   lands far from the solution in the quiet stretches between edges. Fix: the fullscale bench
+   alone runs with a 0.2 us maximum step (about 260 points a period instead of 200); tt and
+   ss_cold then pass the power-up and the bench runs to its end at every corner.
+20. **The extracted core doubled the cost of a period.** Magic extracts every finger as its own MOS,
+   so the whole circuit carried 262 instances instead of 178 and a period cost 3.8 s instead of
+   2.2 s (0.2 ms runs at tt, the same machine load). Fix: layout/merge_fingers.tcl merges parallel
+   fingers (same nets, model, width and length) into one device with ng fingers and the summed
+   junction areas and drops dummies whose terminals are all on one net; signoff checks that the
+   result matches the schematic and keeps Magic's capacitance. offset_sys at tt reads 0.0504 uV
+   merged against 0.0474 uV unmerged, and the cost falls back to the schematic's.
+
 ## Drawn core and its extraction
 
 All figures in this section come from `signoff extract` and `signoff sim` on signoff/odelia_core.toml
