@@ -27,6 +27,9 @@ Con outn 0 5p
 + v(xamp.c1p)=1.5 v(xamp.c1n)=1.5 v(xamp.c2p)=1.5 v(xamp.c2n)=1.5 v(outp)=1.5 v(outn)=1.5
 
 .control
+* where dynamic gmin and source stepping fail, the transient operating point can leave C1 near
+* ground; a second solve from there finds the loop's own point
+op
 ac dec 40 10 100k
 let g = mag(v(outp)-v(outn))
 let g0 = g[0]

@@ -28,7 +28,10 @@ Cop outp 0 5p
 Con outn 0 5p
 .control
 save v(outp) v(outn) i(vdd) v(xamp.c1p) v(xamp.c1n) v(xamp.c2p) v(xamp.c2n) v(xamp.p1) v(xamp.p2) v(xamp.cm1)
-tran 20n 6m 0 0.2u
+* a tighter truncation-error bound: with the default, the step after a quiet stretch can land
+* so far off at a clock edge that Newton fails there at any step size (power-up and 10 mV)
+option trtol=1
+tran 20n 6m 0 1u
 let vod = v(outp)-v(outn)
 let voc = (v(outp)+v(outn))/2
 let idd = -i(vdd)

@@ -25,6 +25,9 @@ Xamp inp inn outp outn vcm ibias clk vdd vddc 0 odelia
 Cop outp 0 5p
 Con outn 0 5p
 .control
+* where dynamic gmin and source stepping fail, the transient operating point can leave C1 near
+* ground; a second solve from there finds the loop's own point
+op
 set sqrnoise
 set filetype=ascii
 * the floor: 100 Hz and fck

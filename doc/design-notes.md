@@ -1,8 +1,9 @@
 # ODELIA design notes
 
-Design failures met while building the first circuit, each with its cause and fix, and the
-measured cost of simulating it. Every figure here names the run that made it; all come from the
-schematic netlists (build/xschem) under spice/odelia.spice unless a line says otherwise.
+Design failures met while building the circuit and its drawn core, each with its cause and fix,
+the recorded attempts at missed figures, and the measured cost of simulating it. Every figure here
+names the run that made it; all come from the schematic netlists (build/xschem) under
+spice/odelia.spice unless a line says otherwise.
 
 ## Failures, causes and fixes
 
@@ -115,14 +116,18 @@ schematic netlists (build/xschem) under spice/odelia.spice unless a line says ot
    not hide the source-RC gain error, since the average current that recharges a port through
    50 kOhm is the same with a reservoir at the pin. Tolerances (reltol 1e-4) and gmin also moved
    single failures, as in failure 2, without removing the cause.
-19. **Power-up stopped at node ibias.** The fullscale bench, which ramps vdd, ibias and vcm from 0 V
-   and vddc 50 us later, stopped at 62.7 us (the start of the vddc ramp) or 92 us, "trouble with
-   node ibias", on the schematic and on the extracted core alike; a capacitance at ibias, reltol
-   1e-4, gmin 1e-9 or 1e-11 and a 0.5 us maximum step each left a stop. During power-up the phase
-   lines sit at vdd together and C1 charges from 0 V, and with a 1 us maximum step the predictor
-   lands far from the solution in the quiet stretches between edges. Fix: the fullscale bench
-   alone runs with a 0.2 us maximum step (about 260 points a period instead of 200); tt and
-   ss_cold then pass the power-up and the bench runs to its end at every corner.
+19. **The fullscale bench stopped at clock edges, "trouble with node ibias".** The bench ramps vdd,
+   ibias and vcm from 0 V and vddc 50 us later, and runs at 10 mV. It stopped at 62.7 us (the start
+   of the vddc ramp) or 92 us at tt, and at 0.25 ms (ff_cold) and 1.51 ms (ss_cold) with a 0.2 us
+   maximum step, each time at the start of a falling clk edge, on the schematic and on the
+   extracted core alike. A capacitance at ibias, gmin 1e-9 or 1e-11, chgtol, xmu and rshunt each
+   left a stop at the tt or ff_cold case. Cause, as far as these runs show: after a quiet stretch
+   the step that lands on a clock edge comes from a large predicted step, and Newton then fails at
+   the least anchored node whatever the step; a tighter truncation-error bound (trtol 1 instead of
+   7, or first-order integration) removes every stop of these cases, reltol 1e-4 removes the
+   ff_cold one. Fix: the fullscale bench sets trtol=1 (scratch runs to 0.3 ms: tt and ff_cold
+   pass, at about 4 s a period instead of about 2 s); the other benches, which start from an
+   operating point and see no power-up, keep the default.
 20. **The extracted core doubled the cost of a period.** Magic extracts every finger as its own MOS,
    so the whole circuit carried 262 instances instead of 178 and a period cost 3.8 s instead of
    2.2 s (0.2 ms runs at tt, the same machine load). Fix: layout/merge_fingers.tcl merges parallel
@@ -130,6 +135,84 @@ schematic netlists (build/xschem) under spice/odelia.spice unless a line says ot
    junction areas and drops dummies whose terminals are all on one net; signoff checks that the
    result matches the schematic and keeps Magic's capacitance. offset_sys at tt reads 0.0504 uV
    merged against 0.0474 uV unmerged, and the cost falls back to the schematic's.
+
+21. **The ac bench read 0.034 V/V at the crossing ss_cold_bcs.** Dynamic gmin and source stepping
+   failed, and the transient operating point left C1 near ground and the outputs at 0.09 V, so
+   AC saw a dead loop (f3db 14 Hz). A second solve from that point finds the loop's own
+   (ac_gain_vv 99.998, f3db_khz 1.198). Fix: the ac and noise benches solve the operating point
+   twice.
+
+## Sensitivity of the systematic offset to one-sided coupling
+
+Offset bench at tt, no mismatch, schematic netlists with the first Gm2, with one capacitor from p1 to one preamp input
+(scratch runs of the sign-off deck, outside CI):
+
+| node | +1 fF | -1 fF |
+|---|---|---|
+| ap | +10.09 uV | -10.08 uV |
+| an | -10.09 uV | +10.08 uV |
+| bp | +10.31 uV | -10.31 uV |
+| bn | -10.31 uV | +10.31 uV |
+
+About 10 uV per fF sets the layout's budget: against the 5 uV given to the inmod's injection,
+each phase line's coupling to ap and to an (and to bp and to bn) must match within 0.3 fF, and the
+drawn inmod holds it within 0.0001 fF.
+
+## Noise floor: attempts at 48 nV/rtHz
+
+The floor was 54.6 nV/rtHz at ss_hot (first landing's CI run), 9% from the 60 limit; the target here
+was 48 or less at every corner with idd at most 30 uA at tt. Noise bench, schematic unless noted:
+
+| attempt | change | floor at ss_hot | other figures |
+|---|---|---|---|
+| 1 | preamp at 3 uA a device (tails 6:1), loads 8 x 122 um so that A stays 15.5 at tt | 49.8 nV/rtHz (front 45.5, back 20.2) | idd 24.2 uA at tt (tran, extracted core); bw 0.764 kHz at ss_hot |
+| 2 | with 1: Gm2's mirrors 4/200 um cascoded, tails 24/48 um (failure 17) | 45.7 nV/rtHz (back 4.1) | density at 1 kHz 59.4 nV/rtHz against 91; 1.35 uV over 10 Hz to 773 Hz |
+| - | with 2, on the branch before 1: 2/200 um mirrors, or tails at 68 nA | 50.85, 50.81 (with the old preamp) | rejected: less headroom, or 13% less linear Gm2 |
+
+Attempt 2 meets the target at ss_hot, the worst corner; the floor at every corner is in the README.
+
+## Preamplifier gain over corners: attempts at 15-18 V/V
+
+The plan asks A = 15-18 at every corner. With a constant bias current the weak-inversion gm of
+the pairs follows 1/T, and A spans a ratio near 1.22 over the corners against the 1.2 of the window
+(preamp block bench, schematic; the extracted cell gives the same figures):
+
+| attempt | sizes | A at tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|---|
+| 1 (first landing) | 2 uA a device, loads 8 x 173 um | 15.50 | 14.77 | - | 18.24 |
+| 2 | 3 uA a device, loads 8 x 115 um | 14.62 | 14.00 | 14.53 | 17.12 |
+| 3 (kept) | 3 uA a device, loads 8 x 122 um | 15.48 | 14.79 | 15.39 | 18.11 |
+
+No load length fits both ends, and the bw row, which A serves, is met at every corner with margin
+(0.776-1.259 kHz). The row stays open as out of reach with these best figures.
+
+## Crossings
+
+`make crossings` ran each block bench, the loop-gain benches and the closed-loop ac bench once, on
+the schematic netlists, at the crossings beyond the locked corners (benches/crossings.toml):
+fast and hot at 3.0 V (ff_hot_low), and each process against the opposite passive corner. Every
+project and specification row that these benches carry is met there, except the plan's
+preamplifier budget (stretch rows, listed with preamp_budget in signoff/pending) and the ac bench
+at ss_cold_bcs, whose operating point failed (failure 21, mended; 1.198 kHz after the fix).
+
+| figure | ff_hot_low | ss_cold_bcs | ss_hot_bcs | ff_cold_wcs | ff_hot_wcs |
+|---|---|---|---|---|---|
+| preamp A, V/V | 12.55 | 14.93 | 12.22 | 18.63 | 15.14 |
+| preamp gm/ID, 1/V | 18.6 | 22.4 | 18.1 | 23.0 | 18.6 |
+| divider ratio | 100 | 100 | 100 | 100 | 100 |
+| Gm1, uS | 0.590 | 0.631 | 0.587 | 0.543 | 0.510 |
+| Gm1 a1 | 3.6e5 | 4.5e5 | 4.5e5 | 4.0e5 | 3.1e5 |
+| Gm1 range (rout >= 50 GOhm), +-V | 0.77 | 0.65 | 0.69 | 0.74 | 0.76 |
+| Gm2, nS | 96.8 | 99.6 | 96.6 | 82.8 | 80.6 |
+| Gm2 range, V | 0.45-2.65 | 0.37-2.42 | 0.47-2.55 | 0.36-3.13 | 0.45-3.26 |
+| buffer GBW, kHz | 165 | 228 | 159 | 289 | 158 |
+| buffer output range, V | 0.16-2.63 | 0.10-2.61 | 0.16-2.63 | 0.10-2.86 | 0.15-2.88 |
+| dead time at the switch gates (both copies), ns | 5.01 | 5.92 | 6.02 | 5.86 | 6.20 |
+| every phase line rail to rail | yes | yes | yes | yes | yes |
+| buf_pm, deg | 111.2 | 117.8 | 110.2 | 133.7 | 122.4 |
+| cmfb_pm, deg | 89.5 | 89.5 | 89.5 | 89.7 | 89.6 |
+| gm2_pm, deg | 88.9 | 89.3 | 88.9 | 89.9 | 89.5 |
+| -3 dB corner, kHz | 0.931 | 1.198 | 0.895 | 1.043 | 0.805 |
 
 ## Drawn core and its extraction
 
@@ -216,7 +299,8 @@ The whole `signoff run signoff/odelia.toml` took 764 s for its spec check in the
 
 ## Numerical check of the offset's tolerance
 
-Offset bench, mismatch sample 2 at tt (seed 2), gear, gmin=1e-10, 1 us maximum step:
+Offset bench of the first landing (C1 preset at vcm, before failure 16), mismatch sample 2 at tt
+(seed 2), gear, gmin=1e-10, 1 us maximum step:
 reltol 1e-3 gives offset_uv = 14.430 uV, reltol 1e-4 14.478 uV and reltol 1e-5 14.470 uV (813 s and
 1802 s, niced beside other runs). 1e-4 and 1e-5 agree within 0.01 uV, and the benches' 1e-3 is
 0.04 uV from 1e-5, inside the 1 uV asked. These three runs were made by hand on copies of the
