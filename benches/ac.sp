@@ -27,6 +27,9 @@ Con outn 0 5p
 + v(xamp.c1p)=1.5 v(xamp.c1n)=1.5 v(xamp.c2p)=1.5 v(xamp.c2n)=1.5 v(outp)=1.5 v(outn)=1.5
 
 .control
+* straight to gmin stepping: at ss_cold the first plain Newton solve leads every stepping
+* method astray and leaves the operating point to the transient fallback
+option noopiter
 * where dynamic gmin and source stepping fail, the transient operating point can leave C1 near
 * ground; a second solve from there finds the loop's own point
 op

@@ -7,7 +7,9 @@ ODELIA whole circuit: power-up, full scale and overload, chopping at 50 kHz
 
 * supplies: vdd, ibias and vcm from 0 V, vddc 50 us after vdd
 Vdd vdd 0 pwl(0 0 10u {vdd})
-Vddc vddc 0 pwl(0 0 62u 0 67u {vddc})
+* the core rail waits at 1 mV, not at exactly 0 V: with every terminal of the thin-oxide
+* gates at exactly 0 V the simulation met a NaN during the vdd ramp
+Vddc vddc 0 pwl(0 1m 62u 1m 67u {vddc})
 Iib vdd ibias pwl(0 0 10u 1u)
 
 * source: 50 kOhm per side, 2 pF of sensor and pad at each pin; +10 mV from the start, the
@@ -27,10 +29,10 @@ Xamp inp inn outp outn vcm ibias clk vdd vddc 0 odelia
 Cop outp 0 5p
 Con outn 0 5p
 .control
+* straight to gmin stepping: at ss_cold the first plain Newton solve leads every stepping
+* method astray and leaves the operating point to the transient fallback
+option noopiter
 save v(outp) v(outn) i(vdd) v(xamp.c1p) v(xamp.c1n) v(xamp.c2p) v(xamp.c2n) v(xamp.p1) v(xamp.p2) v(xamp.cm1)
-* a tighter truncation-error bound: with the default, the step after a quiet stretch can land
-* so far off at a clock edge that Newton fails there at any step size (power-up and 10 mV)
-option trtol=1
 tran 20n 6m 0 1u
 let vod = v(outp)-v(outn)
 let voc = (v(outp)+v(outn))/2

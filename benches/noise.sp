@@ -25,6 +25,9 @@ Xamp inp inn outp outn vcm ibias clk vdd vddc 0 odelia
 Cop outp 0 5p
 Con outn 0 5p
 .control
+* straight to gmin stepping: at ss_cold the first plain Newton solve leads every stepping
+* method astray and leaves the operating point to the transient fallback
+option noopiter
 * where dynamic gmin and source stepping fail, the transient operating point can leave C1 near
 * ground; a second solve from there finds the loop's own point
 op

@@ -27,6 +27,9 @@ Con outn 0 5p
 .ic v(xamp.c1p)={c1p_ic} v(xamp.c1n)={c1n_ic} v(xamp.c2p)={c2p_ic} v(xamp.c2n)={c2n_ic}
 
 .control
+* straight to gmin stepping: at ss_cold the first plain Newton solve leads every stepping
+* method astray and leaves the operating point to the transient fallback
+option noopiter
 * parked in p1: the raw, unchopped offset
 op
 let vod0 = v(outp) - v(outn)
@@ -44,6 +47,7 @@ alterparam c1n_ic = $&c1n0
 alterparam c2p_ic = $&c2p0
 alterparam c2n_ic = $&c2n0
 reset
+option noopiter
 
 save v(outp) v(outn)
 tran 20n 1.2m 0 1u

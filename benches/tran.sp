@@ -29,6 +29,9 @@ Con outn 0 5p
 + v(xamp.c1p)=1.5 v(xamp.c1n)=1.5 v(xamp.c2p)=1.5 v(xamp.c2n)=1.5 v(outp)=1.5 v(outn)=1.5
 
 .control
+* straight to gmin stepping: at ss_cold the first plain Newton solve leads every stepping
+* method astray and leaves the operating point to the transient fallback
+option noopiter
 save v(outp) v(outn) v(xamp.tp) v(xamp.tn) i(vdd)
 tran 20n 6m 0 1u
 let vod = v(outp)-v(outn)

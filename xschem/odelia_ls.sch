@@ -91,3 +91,19 @@ C {devices/lab_pin.sym} 420 470 0 0 {name=l47 lab=outb}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l48 lab=bi2}
 C {devices/lab_pin.sym} 420 530 0 0 {name=l49 lab=vss}
 C {devices/lab_pin.sym} 420 500 0 0 {name=l50 lab=vss}
+T {wire loads of the cell's short local nets} 0 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 0 370 0 0 {name=lw1a lab=inb}
+C {devices/lab_pin.sym} 0 430 0 0 {name=lw1b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 80 400 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 80 370 0 0 {name=lw2a lab=a}
+C {devices/lab_pin.sym} 80 430 0 0 {name=lw2b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 160 400 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 160 370 0 0 {name=lw3a lab=b}
+C {devices/lab_pin.sym} 160 430 0 0 {name=lw3b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 240 400 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 240 370 0 0 {name=lw4a lab=bi}
+C {devices/lab_pin.sym} 240 430 0 0 {name=lw4b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 320 400 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 320 370 0 0 {name=lw5a lab=bi2}
+C {devices/lab_pin.sym} 320 430 0 0 {name=lw5b lab=vss}

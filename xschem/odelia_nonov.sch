@@ -59,3 +59,28 @@ C {devices/lab_pin.sym} 540 250 0 0 {name=l24 lab=d2}
 T {ph2 feedback: dlygate4sd3_1, RC, dlygate4sd3_1. The RC (rppd ~30 kOhm, cap_cmim 10x10 um, ~150 fF) is most
 of the dead time, so passives (+-~20%) rather than the core gates' speed set its spread.
 The first dlygate keeps R off the ph2 line; the second squares the slow RC ramp for the nor2.} 100 300 0 0 0.2 0.2 {}
+T {wire loads of the cell's short local nets} 100 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 100 600 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 100 570 0 0 {name=lw1a lab=clk}
+C {devices/lab_pin.sym} 100 630 0 0 {name=lw1b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 180 600 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 180 570 0 0 {name=lw2a lab=clkb}
+C {devices/lab_pin.sym} 180 630 0 0 {name=lw2b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 260 600 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 260 570 0 0 {name=lw3a lab=d1}
+C {devices/lab_pin.sym} 260 630 0 0 {name=lw3b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 340 600 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 340 570 0 0 {name=lw4a lab=d2}
+C {devices/lab_pin.sym} 340 630 0 0 {name=lw4b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 420 600 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 420 570 0 0 {name=lw5a lab=d1_1}
+C {devices/lab_pin.sym} 420 630 0 0 {name=lw5b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 600 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 500 570 0 0 {name=lw6a lab=d2_1}
+C {devices/lab_pin.sym} 500 630 0 0 {name=lw6b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 580 600 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 580 570 0 0 {name=lw7a lab=ph1}
+C {devices/lab_pin.sym} 580 630 0 0 {name=lw7b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 660 600 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 660 570 0 0 {name=lw8a lab=ph2}
+C {devices/lab_pin.sym} 660 630 0 0 {name=lw8b lab=vss}

@@ -102,32 +102,32 @@ spice/odelia.spice unless a line says otherwise.
    1/100 um cascode-bias diode left the mirror bottoms 15 mV into triode; 200 um gives about
    0.1 V of margin at every corner. The mirrors' 8 pF of gate capacitance adds a pole near 12 kHz:
    gm2_pm loses about 2 deg and f3dB rises 2-3%.
-18. **The simulator stopped at clock edges, "trouble with node inp".** The first landing's tran deck
-   at ff_cold with a 10 mV step stopped at 2.81 ms (reproduced on that netlist in a scratch run),
-   and mismatch samples 21 and 25 of the offset bench stopped at 0.31 ms and 9.9 us. In the
-   reproduced case the failing step is the first after the breakpoint where a falling clk edge
-   begins: no phase line has moved yet, and inp sits at its settled 1.5050 V. Newton then fails at
-   inp on every cut of the step down to 1e-18 s. inp is the circuit's least anchored node: 50 kOhm
-   to the source and only its 50 fF wire load and junctions to ground, against eight switch and
-   dummy channels (four of them fully on with drain and source both on inp). The bench input had no
-   capacitance that a real input has. Fix, as a bench convention: 2 pF from each input pin to
-   ground, for the sensor's lead and the bond pad with its protection. The same ff_cold case then
-   runs past 3.2 ms (1 pF already did), sample 25 passes the edge that stopped it, and the 2 pF do
-   not hide the source-RC gain error, since the average current that recharges a port through
-   50 kOhm is the same with a reservoir at the pin. Tolerances (reltol 1e-4) and gmin also moved
-   single failures, as in failure 2, without removing the cause.
-19. **The fullscale bench stopped at clock edges, "trouble with node ibias".** The bench ramps vdd,
-   ibias and vcm from 0 V and vddc 50 us later, and runs at 10 mV. It stopped at 62.7 us (the start
-   of the vddc ramp) or 92 us at tt, and at 0.25 ms (ff_cold) and 1.51 ms (ss_cold) with a 0.2 us
-   maximum step, each time at the start of a falling clk edge, on the schematic and on the
-   extracted core alike. A capacitance at ibias, gmin 1e-9 or 1e-11, chgtol, xmu and rshunt each
-   left a stop at the tt or ff_cold case. Cause, as far as these runs show: after a quiet stretch
-   the step that lands on a clock edge comes from a large predicted step, and Newton then fails at
-   the least anchored node whatever the step; a tighter truncation-error bound (trtol 1 instead of
-   7, or first-order integration) removes every stop of these cases, reltol 1e-4 removes the
-   ff_cold one. Fix: the fullscale bench sets trtol=1 (scratch runs to 0.3 ms: tt and ff_cold
-   pass, at about 4 s a period instead of about 2 s); the other benches, which start from an
-   operating point and see no power-up, keep the default.
+18. **The simulator stopped at clock edges, "trouble with node inp" or "ibias".** The first
+   landing's tran deck at ff_cold with a 10 mV step stopped at 2.81 ms (reproduced on that netlist
+   in a scratch run), mismatch samples 21 and 25 of the offset bench stopped at 0.31 ms and 9.9 us,
+   and the first CI run of this round stopped tran at ff_cold (70 us), offset sample 1 (9.9 us) and
+   fullscale at ff_cold and ss_cold, each at a falling clk edge, while the clock chain's first
+   inverter switches. With `set ngdebug` ngspice reports that every node has gone NaN: a device
+   model returns NaN, and the node it names is only the first in the deck's order (inp while the
+   source came first in the decks, ibias once the supplies and bias came first). Each tolerance
+   tried (reltol 1e-4, trtol 1, first-order integration, chgtol, abstol, gmin, rshunt) moved the
+   stop of one case and left another. The nets of the clock chain's own cells (odelia_nonov,
+   odelia_ls) carried no wire load, against the rule that schematics are simulated with estimated
+   wire loads, so their thin-oxide gates switched nodes of gate capacitance alone. Fix: the kit's
+   cparasitic on each of those nets, 2 fF (5 fF on ph1 and ph2, which run to the shifters); the
+   offset sample 1, the tran ff_cold and the fullscale ff_cold cases then pass (scratch runs of the
+   CI decks to 30 us, 100 us and 0.8 ms), at the same cost, with 3.9-7.9 ns of dead time (clock
+   bench). The benches also take 2 pF at each input pin for the sensor's lead and the bond pad
+   (bench convention); this first looked like the fix, since inp was the named node, and it does
+   not hide the source-RC gain error, because the average current that recharges a port through
+   50 kOhm is the same with a reservoir at the pin.
+19. **Operating points and power-up.** At ss_cold the offset bench's operating point failed in every
+   method, and tran, ac and noise reached theirs only by the transient fallback, which can leave
+   C1 near ground (the ac bench read 0.034 V/V at the crossing ss_cold_bcs). `option noopiter`,
+   which goes straight to gmin stepping, solves all four at ss_cold without the fallback (scratch
+   runs of the CI decks); every whole-circuit bench sets it, and ac and noise solve twice. The
+   fullscale bench's power-up met a NaN at 1.2 us during the vdd ramp while vddc sat at exactly
+   0 V; with the core rail waiting at 1 mV until its ramp the same run passes its first 0.4 ms.
 20. **The extracted core doubled the cost of a period.** Magic extracts every finger as its own MOS,
    so the whole circuit carried 262 instances instead of 178 and a period cost 3.8 s instead of
    2.2 s (0.2 ms runs at tt, the same machine load). Fix: layout/merge_fingers.tcl merges parallel
