@@ -27,16 +27,16 @@ PICTURES := $(DRAWN:%=doc/%.png)
 .PHONY: all netlist sim test clean layout extracted pictures crossings
 # The main job: the whole circuit at typical (gain, settling, supply current; then the offset).
 all: netlist extracted
-	@echo "tran at tt: gain, settling, supply current (about 10 minutes of one core)"
+	@echo "tran at tt: gain, settling, supply current (about 7 minutes of one core)"
 	signoff sim signoff/odelia.toml tran --corner tt
 	@echo "offset at tt, no mismatch (about 3 minutes)"
 	signoff sim signoff/odelia.toml offset --corner tt --samples 0
 
-CLOCKS := build/clk/clk_tran.inc build/clk/clk_offset.inc build/clk/clk_fullscale.inc
+CLOCKS := build/clk/clk_tran.inc build/clk/clk_offset.inc build/clk/clk_fullscale.inc build/clk/supplies_fullscale.inc
 
 netlist: $(NETLISTS) $(CLOCKS)
 
-# bench clocks, explicit PWL sources
+# bench clocks and the fullscale bench's supplies, explicit PWL sources
 $(CLOCKS) &: benches/clock_pwl.tcl
 	tclsh benches/clock_pwl.tcl build/clk
 

@@ -2,19 +2,15 @@ ODELIA whole circuit: power-up, full scale and overload, chopping at 50 kHz
 .include "../spice/odelia.spice"
 .param vfs = 10m
 .param vover = 20m
-.param tover = 2.5m
-.param trelease = 3.0m
+.param tover = 3.0m
+.param trelease = 3.5m
 
-* supplies: vdd, ibias and vcm from 0 V, vddc 50 us after vdd
-Vdd vdd 0 pwl(0 0 10u {vdd})
-* the core rail waits at 1 mV, not at exactly 0 V: with every terminal of the thin-oxide
-* gates at exactly 0 V the simulation met a NaN during the vdd ramp
-Vddc vddc 0 pwl(0 1m 62u 1m 67u {vddc})
-Iib vdd ibias pwl(0 0 10u 1u)
+* supplies: vdd, ibias and vcm from 0 V over 10 us, vddc 50 us after vdd (62-67 us), written by
+* benches/clock_pwl.tcl with a corner every 100 ns on each ramp
+.include "../build/clk/supplies_fullscale.inc"
 
 * source: 50 kOhm per side, 2 pF of sensor and pad at each pin; +10 mV from the start, the
 * overload, then -10 mV
-Vcm vcm 0 pwl(0 0 10u 1.5)
 Vsp sp vcm pwl(0 {vfs/2} {tover} {vfs/2} {tover+100n} {vover/2} {trelease} {vover/2} {trelease+100n} {-vfs/2})
 Vsn sn vcm pwl(0 {-vfs/2} {tover} {-vfs/2} {tover+100n} {-vover/2} {trelease} {-vover/2} {trelease+100n} {vfs/2})
 Rsp sp inp 50k
@@ -33,7 +29,7 @@ Con outn 0 5p
 * method astray and leaves the operating point to the transient fallback
 option noopiter
 save v(outp) v(outn) i(vdd) v(xamp.c1p) v(xamp.c1n) v(xamp.c2p) v(xamp.c2n) v(xamp.p1) v(xamp.p2) v(xamp.cm1)
-tran 20n 6m 0 1u
+tran 20n 6.5m 0 1u
 let vod = v(outp)-v(outn)
 let voc = (v(outp)+v(outn))/2
 let idd = -i(vdd)

@@ -66,7 +66,8 @@ signoff/odelia.toml and signoff/odelia_core.toml in ``.ci/run``; its figures sta
    * - S2
      - a gain read 0.5 ms after chopping starts includes the settling offset
      - medium
-     - tran holds 0 V for 2.5 ms; gain from whole-period means of two settled windows
+     - tran presets C1 and C2 at the parked operating point and holds 0 V for 1 ms; gain from
+       whole-period means of two settled windows (0.5-1.0 ms and the last 1 ms)
      - gain row (CI); tcltest tran-known
    * - S3
      - the raw offset cancels only to raw x (2D - 1), and no duty limit was stated

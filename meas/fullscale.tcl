@@ -20,9 +20,9 @@ source [file join $here odelia_meas.tcl]
 # timing and levels of benches/fullscale.sp
 set period   20e-6
 set tvddc    62e-6
-set tover    2.5e-3
-set trelease 3.0e-3
-set tend     6.0e-3
+set tover    3.0e-3
+set trelease 3.5e-3
+set tend     6.5e-3
 set vfs      10e-3
 set window   0.2e-3
 set tol      0.005

@@ -2,8 +2,8 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here odelia_meas.tcl]
 
 set period 20e-6   ;# the bench's 50 kHz clock
-set tstep  2.5e-3  ;# the 2 mV step, after 2.5 ms of settled zero
-set tend   6.0e-3
+set tstep  1.0e-3  ;# the 2 mV step, after 1 ms of zero from preset integrators
+set tend   4.5e-3
 set vstep  2e-3
 
 if {$argc >= 1} {

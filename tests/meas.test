@@ -236,16 +236,16 @@ test table-missing {a missing file fails} -body {
 
 # --- meas/tran.tcl end to end -------------------------------------------------------------------------
 # A synthetic record: zero reading 10 mV (an offset of 100 uV), a step of 200 mV with a 300 us time
-# constant at 2.5 ms, a +-1 mV chopper square wave, 21 uA, CM 1.5 V, taps at beta times the output
+# constant at 1.0 ms, a +-1 mV chopper square wave, 21 uA, CM 1.5 V, taps at beta times the output
 # (the square wave's edges are linear over one 0.125 us sample, so its half-period means are 1.25% short).
 proc write_tran {file {drop {}}} {
     set cols {time vod voc idd vtap}
     set fh [open $file w]
     puts $fh [join [lsearch -all -inline -not -exact $cols $drop] " "]
-    for {set i 0} {$i <= 6000 * 8} {incr i} {
+    for {set i 0} {$i <= 4500 * 8} {incr i} {
         set t [expr {$i * 0.125e-6 * 1}]
         set ph [expr {fmod($t, 20e-6) < 10e-6 ? 1e-3 : -1e-3}]
-        set v [expr {0.01 + ($t > 2.5e-3 ? 0.2*(1 - exp(-($t - 2.5e-3)/300e-6)) : 0) + $ph}]
+        set v [expr {0.01 + ($t > 1.0e-3 ? 0.2*(1 - exp(-($t - 1.0e-3)/300e-6)) : 0) + $ph}]
         set row [dict create time $t vod $v voc 1.5 idd 21e-6 vtap [expr {0.01*$v}]]
         set out {}
         foreach c $cols { if {$c ne $drop} { lappend out [dict get $row $c] } }
@@ -369,12 +369,12 @@ test noise-missing {no record fails} -body {
 
 # --- meas/fullscale.tcl --------------------------------------------------------------------------------
 # A synthetic record on the bench's timing: 0 V until vddc at 62 us, then an exponential start-up
-# to +0.998 V (tau ts, 120 us), the overload clipped at 1.72 V (common mode 1.47 V) from 2.5 ms, and
-# an exponential recovery from the clip to -0.999 V (tau tr, 120 us) from the release at 3.0 ms, with
+# to +0.998 V (tau ts, 120 us), the overload clipped at 1.72 V (common mode 1.47 V) from 3.0 ms, and
+# an exponential recovery from the clip to -0.999 V (tau tr, 120 us) from the release at 3.5 ms, with
 # a +-1 mV chopper square wave; gain (0.998 + 0.999) / 20 mV = 99.85. slope adds a ramp of that many
 # V/s to the last 0.4 ms of one plateau (pos or neg).
 proc write_fullscale {file args} {
-    set o [dict merge {ts 120e-6 tr 120e-6 slope 0 on pos drop {} tend 6.0e-3} $args]
+    set o [dict merge {ts 120e-6 tr 120e-6 slope 0 on pos drop {} tend 6.5e-3} $args]
     dict with o {}
     set cols {time vod voc idd}
     set fh [open $file w]
@@ -386,14 +386,14 @@ proc write_fullscale {file args} {
         set voc 1.5
         if {$t <= 62e-6} {
             set v 0.0; set ph 0.0
-        } elseif {$t <= 2.5e-3} {
-            set v [expr {0.998 * (1 - exp(-($t - 62e-6) / $ts))}]
-            if {$on eq "pos" && $t > 2.1e-3} { set v [expr {$v + $slope * ($t - 2.1e-3)}] }
         } elseif {$t <= 3.0e-3} {
+            set v [expr {0.998 * (1 - exp(-($t - 62e-6) / $ts))}]
+            if {$on eq "pos" && $t > 2.6e-3} { set v [expr {$v + $slope * ($t - 2.6e-3)}] }
+        } elseif {$t <= 3.5e-3} {
             set v 1.72; set voc 1.47
         } else {
-            set v [expr {-0.999 + (1.72 + 0.999) * exp(-($t - 3.0e-3) / $tr)}]
-            if {$on eq "neg" && $t > 5.6e-3} { set v [expr {$v + $slope * ($t - 5.6e-3)}] }
+            set v [expr {-0.999 + (1.72 + 0.999) * exp(-($t - 3.5e-3) / $tr)}]
+            if {$on eq "neg" && $t > 6.1e-3} { set v [expr {$v + $slope * ($t - 6.1e-3)}] }
         }
         set row [dict create time $t vod [expr {$v + $ph}] voc $voc idd 23e-6]
         set out {}
@@ -435,7 +435,7 @@ test fullscale-known {fullscale.tcl on a known record: gain, start-up, recovery,
     write_fullscale $f
     set r [fullscale_figs $f]
     set su [expr {1e3 * [expsettle_from 62e-6 120e-6 20e-6 0.005]}]
-    set rc [expr {1e3 * [expsettle_back 3.0e-3 120e-6 20e-6 0.005 [expr {-1.72/0.999}]]}]
+    set rc [expr {1e3 * [expsettle_back 3.5e-3 120e-6 20e-6 0.005 [expr {-1.72/0.999}]]}]
     list [near [dict get $r gain_fs_vv] 99.85 0.001] [near [dict get $r startup_ms] $su 1e-6] \
          [near [dict get $r recovery_ms] $rc 1e-6] [expr {$su > 0.55 && $su < 0.75 && $rc > 0.65 && $rc < 0.85}] \
          [near [dict get $r over_outp_v] 2.33 1e-4] [near [dict get $r over_outn_v] 0.61 1e-4] \
@@ -447,7 +447,7 @@ test fullscale-slower {twice the time constants: start-up and recovery as their 
     write_fullscale $f ts 240e-6 tr 240e-6
     set r [fullscale_figs $f]
     list [near [dict get $r startup_ms] [expr {1e3 * [expsettle_from 62e-6 240e-6 20e-6 0.005]}] 0.0201] \
-         [near [dict get $r recovery_ms] [expr {1e3 * [expsettle_back 3.0e-3 240e-6 20e-6 0.005 [expr {-1.72/0.999}]]}] 0.0201]
+         [near [dict get $r recovery_ms] [expr {1e3 * [expsettle_back 3.5e-3 240e-6 20e-6 0.005 [expr {-1.72/0.999}]]}] 0.0201]
 } -result {1 1}
 test fullscale-drift-neg {a plateau still moving at -10 mV sets drift_pct: 1 V/s over 0.2 ms of 0.999 V} -body {
     set f [file join $tmp fullscale_dneg.dat]
@@ -465,14 +465,14 @@ test fullscale-drift-pos {the same ramp on the +10 mV plateau, the other order} 
 } -result {1 1}
 test fullscale-unsettled {a start-up too slow to settle before the plateau's windows fails} -body {
     set f [file join $tmp fullscale_unsettled.dat]
-    write_fullscale $f ts 500e-6
+    write_fullscale $f ts 700e-6
     fullscale_figs $f
 } -returnCodes error -match glob -result {*has not settled*}
 test fullscale-short {a record cut short fails} -body {
     set f [file join $tmp fullscale_short.dat]
-    write_fullscale $f tend 5.5e-3
+    write_fullscale $f tend 6.0e-3
     fullscale_figs $f
-} -returnCodes error -match glob -result {*before 6.0e-3 s*}
+} -returnCodes error -match glob -result {*before 6.5e-3 s*}
 test fullscale-missing-column {a record without the supply current fails} -body {
     set f [file join $tmp fullscale_noidd.dat]
     write_fullscale $f drop idd

@@ -141,6 +141,48 @@ spice/odelia.spice unless a line says otherwise.
    AC saw a dead loop (f3db 14 Hz). A second solve from that point finds the loop's own
    (ac_gain_vv 99.998, f3db_khz 1.198). Fix: the ac and noise benches solve the operating point
    twice.
+22. **The stops came back after failure 18's fix: their cause.** The first full CI run of this round
+   (2026-12-23, 2878 s) stopped tran at ss_cold (2.68 ms, a rising clk edge), mismatch sample 7 of
+   the offset bench (0.99 ms, a falling edge) and fullscale at ff_cold (1.2 us, in the vdd ramp) and
+   ss_cold (0.44 ms, a rising edge). Each stop repeats exactly on a copy of its CI deck, so it was
+   traced there: ngspice 45 run under gdb with floating-point traps on invalid operations. In the
+   fullscale ff_cold case the first invalid operation is a log of a negative number inside the
+   PSP103 model (the kit's compiled psp103.osdi) for Gm1's CMFB device XMCR2 at the step to
+   1.78 us; at that Newton iterate Gm1's nodes stand at hundreds to ten thousand volts (dc0
+   1.1e4 V, s1r and s2r -537 V), read from the iterate that the model was given. With Gm1's fold
+   and CMFB nodes only weakly held (a stack of long devices, and fold nodes that float while both
+   phases are off), a Newton step taken from a point far from the new solution runs away; the
+   PSP103 source in the kit has no voltage limiting ($limit), so nothing brings it back, and every
+   smaller step then fails too (the state is lost, not the step). In the offset sample 7 case the
+   stop comes in the middle of a 5 ns clk edge (ck at 0.84 V) while the clock chain's first gates
+   switch, without an invalid operation: Newton does not converge there at any step, with itl4 at
+   10, 40 or 100 alike. Fix, in the benches: every clk edge is written as five straight pieces of
+   the same 5 ns line, and the fullscale bench's supply ramps carry a corner every 100 ns, with
+   vddc held by corners every 0.2 us until 0.4 ms while the loop starts (benches/clock_pwl.tcl
+   writes them). Each corner is a breakpoint, after which ngspice takes its next step no longer
+   than a tenth of the distance to the following one, so no Newton step starts far from its
+   solution where the inputs move. On copies of the CI decks: offset sample 7 then gives
+   3.067 uV (3.063 uV with a 0.5 us maximum step, which also runs), tran at ss_cold runs to its
+   end with gain 100.0253 V/V, fullscale at ss_cold runs to its end. Without the hold to 0.4 ms the
+   fullscale bench still stopped at 73 us (ff_cold) and 92 us (tt), after vddc came up, both in
+   Gm1 (the trap named its input device XMINB at 73 us); a 0.2 us or 0.1 us maximum step over the
+   whole run passes there but costs 24-26 min a run, and 5 fF more on Gm1's fold nodes only moved
+   the stop to 0.33 ms. Also tried and dropped: trapezoidal integration (twice as fast, but it
+   moves offset figures by 0.25-0.5 uV against gear and stopped fullscale at 0.34 and 0.38 ms) and
+   the KLU solver (same cost as Sparse here). At power-up, before vddc, both level shifters hold
+   their phase lines at vdd, so every switch conducts (review D6); the loop starts from there.
+23. **The fullscale plateaus had not settled at ss_cold and ss_hot.** With 2.5 ms for each plateau,
+   the +10 mV plateau still moved by 0.109% between its last two 0.2 ms windows at ss_cold (a
+   start-up that slews, overshoots by 5.9% at 1.1 ms and rings with a period near 1.3 ms), and
+   with the overload moved to 3.0 ms the -10 mV plateau moved by 0.078% (ss_hot) and 0.096%
+   (ss_cold), against the 0.05% of fullscale_settled. Fix: 3.0 ms for each plateau (overload at
+   3.0-3.5 ms, bench 6.5 ms long).
+24. **The tran bench spent 2.5 ms reaching its zero.** It started with C1 and C2 at vcm and let the
+   loop slew to Gm2's offset before the zero reading. Fix: it solves the parked operating point
+   first and presets C1 and C2 there, as the offset bench does (failure 16), takes its zero over
+   0.5-1.0 ms and steps at 1.0 ms; the run is 4.5 ms instead of 6 ms, with the same 3.5 ms plateau.
+   gain_vv 100.0222 V/V and settle_ms 1.12 at tt against 100.0225 V/V and 1.12 ms from the 6 ms
+   bench of the first CI run (`signoff sim ... tran --corner tt`, schematic with the extracted core).
 
 ## Sensitivity of the systematic offset to one-sided coupling
 
