@@ -6,7 +6,8 @@ ODELIA whole circuit: power-up, full scale and overload, chopping at 50 kHz
 .param trelease = 3.5m
 
 * supplies: vdd, ibias and vcm from 0 V over 10 us, vddc 50 us after vdd (62-67 us), written by
-* benches/clock_pwl.tcl with a corner every 100 ns on each ramp
+* benches/clock_pwl.tcl with a corner every 100 ns on each ramp, and Vhold, whose corners hold the
+* time step short where the clock starts, at the overload and at its release
 .include "../build/clk/supplies_fullscale.inc"
 
 * source: 50 kOhm per side, 2 pF of sensor and pad at each pin; +10 mV from the start, the

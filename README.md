@@ -30,7 +30,18 @@ Interface: vdd 3.0-3.6 V; vddc 1.08-1.32 V (the standard cells); vcm 1.5 V, the 
 the divider's middle node (high impedance); ibias 1 uA into the ibias pin; clk 50 kHz at vddc swing,
 **duty 49.5% to 50.5% high** (the front end's raw offset cancels only to raw x (2D - 1)); clk held
 high parks every modulator in p1. Top subcircuit: `spice/odelia.spice`, ports
-`inp inn outp outn vcm ibias clk vdd vddc vss`.
+`inp inn outp outn vcm ibias clk vdd vddc vss`. At power-up vdd comes first; until vddc arrives
+both level shifters hold their phase lines at vdd, so every switch conducts, and the loop starts
+from there when the clock runs.
+
+Bench conventions: the source is 50 kOhm per side with 2 pF at each input pin (the sensor's lead
+and the bond pad); the clock comes through 1 kOhm with 5 ns edges; each output carries 5 pF; the
+schematic netlists carry estimated wire loads. The benches run ngspice with gear integration,
+reltol 1e-3, gmin 1e-10 and a 1 us maximum step, and write every clock edge and supply ramp as an
+explicit PWL with corners inside it (benches/clock_pwl.tcl), and the fullscale bench adds
+breakpoints every 0.2 us where the loop runs far from its state (start, overload, release): the
+kit's PSP103 model has no Newton voltage limiting, and a step taken far across a moving input let
+Newton run away (doc/design-notes.md, failure 22).
 
 ## Results
 
@@ -114,35 +125,37 @@ LVS catches it.
 
 ## Commands
 
-    make            # netlists from the schematics, then the whole circuit at typical: gain, settling,
-                    # supply current (tran) and the residual offset (offset)
+    make            # netlists and the extracted core, then the whole circuit at typical: gain,
+                    # settling, supply current (tran, about 7 minutes) and the residual offset (offset)
     make test       # what CI runs before sign-off: every netlist from its schematic, the tcltest suite
     make sim BENCH=tran CORNER=tt    # one bench at one corner
     make layout     # the drawn core, build/layout/odelia_inmod.gds and odelia_preamp.gds
+    make extracted  # Magic's extraction of the drawn core, fingers merged, for the whole circuit
     make pictures   # doc/odelia_inmod.png and doc/odelia_preamp.png from the built layout
+    make crossings  # block and loop-gain benches at the crossings beyond the corners, outside CI
 
-`.ci/run` builds everything from source (netlists and layout), runs `make test`, then `signoff run` on each configuration
-in signoff/ and prints signoff/pending and each configuration's wall time.
+`.ci/run` builds everything from source (netlists, clocks, layout and its extraction), runs
+`make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending and
+each configuration's wall time.
 
 The project needs **signoff**, the machine's sign-off command, with ngspice, xschem, tclsh, Magic,
-KLayout (its Python module in `$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. signoff judges every row of the specification
-(signoff/odelia.limits.toml, a locked copy) on the benches in signoff/odelia.toml. Its last line is
-the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that every item that failed is
-listed, with its reason, in signoff/pending.
+KLayout (its Python module in `$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. signoff judges
+every row of the specification (signoff/odelia.limits.toml, a locked copy) on the benches in
+signoff/odelia.toml. Its last line is the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN
+means that every item that failed is listed, with its reason, in signoff/pending.
 
 ## Repository
 
 | path | what |
 |---|---|
 | xschem/ | the leaf cells, one xschem schematic and symbol each, sizes with their reasons beside the devices |
-| spice/odelia.spice | the hand-written top level and its estimated wire loads |
-| benches/ | whole-circuit ngspice decks (tran, offset, ac, noise, loop-gain benches); benches/blocks/ the block benches; clock_pwl.tcl writes the benches' clocks |
-| meas/ | Tcl measurement: whole-period means, settling, limit cycle, ripple, phase margin, noise composition |
-| layout/ | core.tcl (the Magic script of the drawn core), extblock.py (EXTBlock over the rppd), png.py (the pictures) |
-| tests/ | tcltest cases of meas/ (`tclsh tests/all.tcl`), inputs in tests/cases/; faults/ the planted faults |
+| spice/odelia.spice | the hand-written top level and the estimated wire loads between blocks |
+| benches/ | whole-circuit ngspice decks (tran, offset, fullscale, ac, noise, loop-gain benches); benches/blocks/ the block benches; clock_pwl.tcl writes the benches' clocks and the fullscale supplies into build/clk; crossings.toml the corners of `make crossings` |
+| meas/ | Tcl measurement: whole-period means, settling, limit cycle, ripple, full scale, noise composition |
+| layout/ | core.tcl (the Magic script of the drawn core), extblock.py (EXTBlock over the rppd), merge_fingers.tcl (parallel fingers of the extraction merged), png.py (the pictures) |
+| tests/ | tcltest cases of meas/ and layout/merge_fingers.tcl (`tclsh tests/all.tcl`), inputs in tests/cases/, listed misses in misses.txt; tests/faults/ the planted faults |
 | signoff/ | odelia.toml (the sign-off configuration), odelia.limits.toml (locked), odelia_core.toml (the drawn core, kind analog), pending |
-| docs/ | design-notes.md (failures, causes, fixes; simulation cost), review.md (findings R1-R7) |
-| doc/design_review.rst | cases of the second review of the plan and how the design answers them |
+| doc/ | design-notes.md (failures with causes and fixes, recorded attempts, simulation cost), design_review.rst (the review table), the pictures of the drawn cells |
 
 The reference for the loop, the noise budget, port swapping and the blocks is "Design of a CMOS
 instrumentation amplifier with programmable power consumption and noise" (M. Bertini, master's

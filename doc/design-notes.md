@@ -120,7 +120,8 @@ spice/odelia.spice unless a line says otherwise.
    bench). The benches also take 2 pF at each input pin for the sensor's lead and the bond pad
    (bench convention); this first looked like the fix, since inp was the named node, and it does
    not hide the source-RC gain error, because the average current that recharges a port through
-   50 kOhm is the same with a reservoir at the pin.
+   50 kOhm is the same with a reservoir at the pin. The stops came back in the next CI run; failure 22 traces
+   their cause.
 19. **Operating points and power-up.** At ss_cold the offset bench's operating point failed in every
    method, and tran, ac and noise reached theirs only by the transient fallback, which can leave
    C1 near ground (the ac bench read 0.034 V/V at the crossing ss_cold_bcs). `option noopiter`,
@@ -157,17 +158,21 @@ spice/odelia.spice unless a line says otherwise.
    stop comes in the middle of a 5 ns clk edge (ck at 0.84 V) while the clock chain's first gates
    switch, without an invalid operation: Newton does not converge there at any step, with itl4 at
    10, 40 or 100 alike. Fix, in the benches: every clk edge is written as five straight pieces of
-   the same 5 ns line, and the fullscale bench's supply ramps carry a corner every 100 ns, with
-   vddc held by corners every 0.2 us until 0.4 ms while the loop starts (benches/clock_pwl.tcl
-   writes them). Each corner is a breakpoint, after which ngspice takes its next step no longer
-   than a tenth of the distance to the following one, so no Newton step starts far from its
-   solution where the inputs move. On copies of the CI decks: offset sample 7 then gives
-   3.067 uV (3.063 uV with a 0.5 us maximum step, which also runs), tran at ss_cold runs to its
-   end with gain 100.0253 V/V, fullscale at ss_cold runs to its end. Without the hold to 0.4 ms the
-   fullscale bench still stopped at 73 us (ff_cold) and 92 us (tt), after vddc came up, both in
-   Gm1 (the trap named its input device XMINB at 73 us); a 0.2 us or 0.1 us maximum step over the
-   whole run passes there but costs 24-26 min a run, and 5 fF more on Gm1's fold nodes only moved
-   the stop to 0.33 ms. Also tried and dropped: trapezoidal integration (twice as fast, but it
+   the same 5 ns line, and the fullscale bench's supply ramps carry a corner every 100 ns
+   (benches/clock_pwl.tcl writes them). Each corner is a breakpoint, after which ngspice takes its
+   next step no longer than a tenth of the distance to the following one, so no Newton step starts
+   far from its solution where the inputs move. On copies of the CI decks: offset sample 7 then
+   gives 3.067 uV (3.063 uV with a 0.5 us maximum step, which also runs), tran at ss_cold runs to
+   its end with gain 100.0253 V/V, fullscale at ss_cold runs to its end, and in the next CI run
+   (2026-12-23, commit "Benches robust at clock edges and power-up") every tran and offset run,
+   the 30 mismatch samples included, ran to its end. The fullscale bench still stopped where the
+   loop runs far from its state: at 73 us (ff_cold) and 92 us (tt) after vddc came up, both in
+   Gm1 (the trap named its input device XMINB at 73 us), and, in that CI run, at tt 34 us after
+   the overload's release. A 0.2 us or 0.1 us maximum step over the whole run passes the start but
+   costs 24-26 min a run, and 5 fF more on Gm1's fold nodes only moved the stop to 0.33 ms. So the
+   fullscale bench carries Vhold, a 0 V source on a node of its own with a corner every 0.2 us
+   through 0.4 ms after the clock starts, after the overload begins and after its release; corners
+   every 0.2 us through 67-400 us carried the tt and ff_cold start-up past 0.6 ms. Also tried and dropped: trapezoidal integration (twice as fast, but it
    moves offset figures by 0.25-0.5 uV against gear and stopped fullscale at 0.34 and 0.38 ms) and
    the KLU solver (same cost as Sparse here). At power-up, before vddc, both level shifters hold
    their phase lines at vdd, so every switch conducts (review D6); the loop starts from there.
@@ -317,12 +322,17 @@ raw x (2D - 1). The accepted duty range is 49.5% to 50.5% high, and the random-o
 | inmod | 25 uV |
 | Gm1 demodulators | 20 uV |
 | rest | 10 uV |
-| duty at the range limit: raw offset 3 sigma x 0.01 | 14 uV (raw offset 477 uV sigma over 30 samples, offset bench at tt) |
-| rss | 36 uV, against 50 uV |
+| duty at the range limit: raw offset 3 sigma x 0.01 | 16 uV (raw offset 536 uV sigma over 30 samples, offset bench at tt) |
+| rss | 37 uV, against 50 uV |
 
-The offset bench runs at 49.5% high, so offset_mc carries the term. At tt its samples show it: a
-sample with raw offset -1014 uV leaves +14.4 uV, one with +902 uV leaves -4.8 uV (offset bench,
-30 samples, tt; |mean| + 3 sigma = 30.9 uV over the 29 samples that ran before gmin=1e-10).
+The offset bench runs at 49.5% high, so offset_mc carries the term, and its samples show it: the
+sample with raw offset -1437 uV leaves +16.6 uV, one with +796 uV leaves -8.2 uV. CI's run of
+2026-12-23 (commit "Benches robust at clock edges and power-up", extracted core in the whole
+circuit) gives |mean| + 3 sigma = 18.1 uV over 30 samples (mean -0.35 uV, sigma 5.91 uV, samples
+-9.7 to +16.6 uV), each settled to within 0.58 uV between its two late windows (offset_settled_mc).
+The 30.4 uV of the first landing, and the 30.9 uV over 29 samples once given here, came from an
+offset bench whose C1 still slewed to Gm2's offset during its windows (failure 16); they are
+withdrawn.
 
 ## Length of each bench
 
