@@ -45,47 +45,56 @@ Newton run away (doc/design-notes.md, failure 22).
 
 ## Results
 
-Every figure below comes from the schematic netlists (build/xschem, made from xschem/) under
-spice/odelia.spice (the whole circuit does not use the extracted core yet), in one run of `signoff run signoff/odelia.toml` on
-2026-12-23 (its table: build/signoff/odelia/spec/table.md), at the corners tt (3.3 V, 27 C),
-ss_hot (3.0 V, 70 C), ff_cold (3.6 V, 0 C) and ss_cold (3.0 V, 0 C). "Worst" is the figure nearest
-its limit, at the corner named; the range covers all four corners.
+Every figure below comes from one run of `.ci/run` on a clean clone (`signoff run
+signoff/odelia.toml`, 2026-12-23, commit f8a7339; its table: build/signoff/odelia/spec/table.md).
+The whole circuit is spice/odelia.spice over the **extracted** odelia_inmod and odelia_preamp (Magic,
+capacitance only, fingers merged: build/extracted/merged) and the **schematic** netlists of every
+other cell (build/xschem, with estimated wire loads). Corners: tt (3.3 V, 27 C), ss_hot (3.0 V,
+70 C), ff_cold (3.6 V, 0 C) and ss_cold (3.0 V, 0 C), each with its vddc and its passive corner.
+"Worst" is the figure nearest its limit, at the corner named.
 
 | row | limit | worst | corner | range over corners | status |
 |---|---|---|---|---|---|
-| function_tt: main function at typical | 95-105 V/V | 100.018 V/V | tt | - | met |
-| function: main function, every corner | 95-105 V/V | 100.024 V/V | ss_hot | 100.015-100.024 | met |
-| gain: closed-loop gain, 50 kOhm per side | 99.7-100.3 V/V | 100.024 V/V | ss_hot | 100.015-100.024 | met |
-| offset_mc: \|mean\| + 3 sigma, 30 samples, clk 49.5% high | +-50 uV | 30.4 uV | tt | samples -23.5 to 30.4 | met |
-| offset_sys: systematic offset | +-15 uV | -8e-7 uV | tt | about 1e-6 uV (a symmetrical schematic) | met on the schematic; the extracted core is still to come |
-| noise: input floor, estimate from .noise, modulators parked | <= 60 nV/rtHz | 54.6 nV/rtHz | ss_hot | 39.9-54.6 | met (an estimate) |
-| bw: -3 dB corner, modulators parked | 0.7-1.4 kHz | 0.763 kHz | ss_hot | 0.763-1.228 | met |
-| settle: 2 mV step to 0.5%, period-averaged | <= 3 ms | 1.46 ms | ss_hot | 0.92-1.46 | met |
-| limit_cycle: peak-to-peak of period means, last 1 ms | <= 0.1 % | 0.011 % | ss_cold | 0.0002-0.011 | met |
-| idd: vdd current, whole periods (ibias included) | <= 40 uA | 20.1 uA | tt | - | met |
-| buf_pm: output buffer, divider + 5 pF | >= 60 deg | 108.1 deg | ff_cold | 108.1-119.6 | met |
-| gm2_pm: Gm2's local loop through both buffers | >= 60 deg | 91.4 deg | ss_hot | 91.4-91.9 | met |
+| function_tt: main function at typical | 95-105 V/V | 100.022 V/V | tt | - | met |
+| function: main function, every corner | 95-105 V/V | 100.028 V/V | ss_hot | 100.022-100.028 | met |
+| gain: closed-loop gain, 50 kOhm per side | 99.7-100.3 V/V | 100.028 V/V | ss_hot | 100.022-100.028 | met |
+| offset_mc: \|mean\| + 3 sigma, 30 samples at tt, clk 49.5% high | +-50 uV | 18.1 uV | tt | samples -9.7 to +16.6 uV | met |
+| offset_sys: systematic offset, extracted core | +-15 uV | 0.108 uV | ff_cold | 0.0066-0.108 | met |
+| noise: input floor, estimate from .noise, modulators parked | <= 60 nV/rtHz | 45.7 nV/rtHz | ss_hot | 34.8-45.7 | met (an estimate) |
+| bw: -3 dB corner, modulators parked | 0.7-1.4 kHz | 0.777 kHz | ss_hot | 0.777-1.253 | met |
+| settle: 2 mV step to 0.5%, period-averaged | <= 3 ms | 1.44 ms | ss_hot | 0.90-1.44 | met |
+| limit_cycle: peak-to-peak of period means, last 1 ms | <= 0.1 % | 0.0092 % | ss_cold | 0.0001-0.0092 | met |
+| idd: vdd current, whole periods (ibias included) | <= 40 uA | 26.2 uA | tt | - | met |
+| buf_pm: output buffer, divider + 5 pF | >= 60 deg | 119.3 deg | ff_cold | 119.3-131.9 | met |
+| gm2_pm: Gm2's local loop through both buffers | >= 60 deg | 89.3 deg | ff_cold | 89.3-89.9 | met |
 | cmfb_pm: Gm1's common-mode loop, C1 | >= 45 deg | 89.6 deg | ff_cold | 89.6-89.7 | met |
-| ripple (stretch): chopper ripple at the output, peak | <= 1 mV | 0.0026 mV | ss_hot | 0.0011-0.0026 | met |
+| ripple (stretch): chopper ripple at the output, peak | <= 1 mV | 0.0022 mV | ss_hot | 0.0010-0.0022 | met |
 | nonlin (stretch): +-10 mV, from the model | <= 0.05 % | - | - | - | no model yet |
 | model_gain: model against transistors | +-0.2 % | - | - | - | no model yet (signoff/pending) |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_drc | 0 / >= 0 | - | - | - | no RTL or flow yet (signoff/pending) |
-| ls_cross_dead (project): dead time, vdd 3.6 V with the corner's vddc | >= 2 ns | 4.40 ns | ff_cold | 4.40-7.69 (7.69 at ss_cold: 3.6 V / 1.08 V, 0 C) | met |
-| clock_dead (project): dead time at the switch gates | >= 2 ns | 4.40 ns | ff_cold | 4.40-7.69 | met |
-| nonov_dead_min / max (project): dead time at ph1/ph2 | 3-10 ns | 3.98 / 7.45 ns | ff_cold / ss_cold | 3.98-7.45 | met |
+| ls_cross_dead (project): dead time, vdd 3.6 V with the corner's vddc | >= 2 ns | 4.52 ns | ff_cold | 4.52-7.87 | met |
+| clock_dead (project): dead time at the switch gates | >= 2 ns | 4.52 ns | ff_cold | 4.52-7.87 | met |
+| nonov_dead_min / max (project): dead time at ph1/ph2 | 3-10 ns | 3.92 / 7.51 ns | ff_cold / ss_cold | 3.92-7.51 | met |
 | clock_switching (project): every phase line swings rail to rail | 1 | 1 | all | - | met |
+| offset_settled (project): late windows of the offset bench agree | +-1 uV | -0.00095 uV | ff_cold | every corner within 0.001 uV | met |
+| offset_settled_mc (project): the same, every mismatch sample | +-1 uV | -0.58 uV | tt | -0.58 to +0.37 uV | met |
+| fullscale_gain (project): (out at +10 mV - out at -10 mV) / 20 mV | 99.7-100.3 V/V | 100.032 V/V | ss_cold | 100.023-100.032 | met |
+| overload_recovery (project): 20 mV held 0.5 ms, to 0.5% of the -10 mV output | <= 3 ms | 1.92 ms | ss_cold | 1.22-1.92 | met |
+| startup (project): from vddc (50 us after vdd) to 0.5% of the +10 mV output | <= 3 ms | 1.78 ms | ss_hot | 1.22-1.78 | met |
+| fullscale_settled (project): last two 0.2 ms windows of each plateau agree | <= 0.05 % | 0.021 % | ss_hot | 0.0002-0.021 | met |
 
 At tt the tran bench also prints the output common mode, vocm_v = 1.502 V, and the divider taps,
-tap_uv = 2000.0 uV with tap_step_uv = 0.0001 uV between the halves of a period: the divider is
-static across the swaps (a divider flipping with the phases would step by 4000 uV). The block
-benches (benches/blocks/) print at tt: preamp A = 15.50 V/V with gm/ID = 22.0 /V, Gm1 = 0.569 uS
-with a1 = 4.0e5 and buffer GBW = 170 kHz (CI's run), divider ratio 100.00 and Gm2 = 89.7 nS (tt runs
-of benches/blocks/div.sp and gm2.sp, the latter at reltol 1e-4). Over the corners
-(stretch rows of CI's run, which gate nothing): preamp A 14.77-18.24 V/V and gm/ID 19.0-24.4 /V,
-outside the plan's 15-18 and 20 at ss_hot and ss_cold (listed in signoff/pending); Gm1's a1
-4.0e5-4.5e5 against 3e4; buffer GBW 131-206 kHz against 100 kHz. Parts not built yet
-(the model, the clock-phase RTL and its flow, the full-scale bench, the planted circuit and logic
-faults, the datasheet) are listed in signoff/pending.
+tap_uv = 2000.04 uV with tap_step_uv = -0.044 uV between the halves of a period: the divider is
+static across the swaps (a divider flipping with the phases would step by 4000 uV). The noise bench
+prints the composed input density at 1 kHz, 46.7 nV/rtHz at tt and 59.4 at ss_hot, and its
+integral from 10 Hz to f3dB, 1.24-1.34 uV over the corners. In the overload the outputs reach
+2.44-2.52 V and 0.51-0.63 V (fullscale bench). The block benches (benches/blocks/, stretch rows
+that gate nothing) print over the corners: preamp A 14.79-18.11 V/V and gm/ID 18.1-23.0 /V, outside
+the plan's 15-18 and 20 at ss_hot and ss_cold (listed in signoff/pending); Gm1's a1 3.9e5-4.4e5
+against 3e4 and its chopped offset 11.7 uV (|mean| + 3 sigma, 30 samples, against 300 uV); Gm2
+80.5-99.8 nS with 6.5 mV of offset a side (3 sigma); buffer GBW 149-258 kHz against 100 kHz;
+divider ratio 100.00. Parts not built yet (the model, the clock-phase RTL and its flow, their
+planted faults, the datasheet) are listed in signoff/pending.
 
 ## Drawn core
 
@@ -136,7 +145,8 @@ LVS catches it.
 
 `.ci/run` builds everything from source (netlists, clocks, layout and its extraction), runs
 `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending and
-each configuration's wall time.
+each configuration's wall time: 3385 s in all on this machine's 8 cores (2026-12-23), most of it
+the transient runs of the whole circuit (doc/design-notes.md, "Length of each bench").
 
 The project needs **signoff**, the machine's sign-off command, with ngspice, xschem, tclsh, Magic,
 KLayout (its Python module in `$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. signoff judges

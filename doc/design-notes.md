@@ -286,7 +286,7 @@ not by device type: in odelia_inmod inn carries 45.5 um2 of NMOS and 20.4 um2 of
 its mirror partner inp 10.2 and 55.7 um2, with the same total. The mirror nets therefore get
 unequal junction capacitance, which the layout does not have. That is most of inmod_charge: at
 ff_cold it reads -0.108 fC per edge; with every junction area of the extracted odelia_inmod set
-to 0 (the model then takes them from w), the same run gives 0.0015 fC (a hand run of the sign-off
+to 0 (the model then takes them from w), the same run gives 0.0015 fC (a separate run of the sign-off
 deck, build/signoff). The schematic gives 1e-7 fC or less at every corner. -0.108 fC is about
 0.5 uV of input offset (5 uV per fC).
 
@@ -336,18 +336,25 @@ withdrawn.
 
 ## Length of each bench
 
-| bench | simulated | runs in a sign-off | wall time of one run (sign-off run, 8 cores shared) |
+| bench | simulated | runs in a sign-off | wall time of one run (CI, 8 cores shared) |
 |---|---|---|---|
-| tran | 6 ms (300 periods: 2.5 ms of zero, a 2 mV step, 3.5 ms plateau) | 4 corners | 7-9.5 min |
-| offset | 1.2 ms (60 periods, C1 and C2 preset to vcm) | 4 corners + 30 mismatch samples at tt | 2-4 min |
+| tran | 4.5 ms (225 periods: C1 and C2 preset, 1 ms of zero, a 2 mV step, 3.5 ms plateau) | 4 corners | 14-18 min |
+| offset | 1.2 ms (60 periods, C1 and C2 preset at the parked operating point) | 4 corners + 30 mismatch samples at tt | 2.4-4.9 min |
+| fullscale | 6.5 ms (325 periods: power-up, +10 mV to 3.0 ms, 20 mV to 3.5 ms, -10 mV), short steps over 1.2 ms of it | 4 corners | 19.6-27.6 min |
 | ac, noise | operating point and small signal | 4 corners each | seconds |
 | bufpm, cmfbpm, gm2pm | operating point and AC | 4 corners each | seconds |
 | clock | 62 us (3 periods) of the phase chain, two copies | 4 corners | about 10 s |
-| preamp, div, gm1, gm2, buf | operating points and AC of one block | 4 corners each | seconds |
+| preamp, div, gm1, gm1mm, gm2, buf | operating points and AC of one block; gm1mm and gm2 also 30 mismatch samples at tt | 4 corners each | seconds |
 
-The whole `signoff run signoff/odelia.toml` took 764 s for its spec check in the working tree and
-829 s in CI on a clean clone (2026-12-23, with the block benches' stretch rows; the whole of
-.ci/run: 832 s); CI prints its wall time for each configuration.
+`.ci/run` on a clean clone with an empty HOME took 3385 s (2026-12-23, commit f8a7339): 3298 s for
+`signoff run signoff/odelia.toml`, 74 s for odelia_core, the rest building: nearly twice the
+30 minutes that CI should take. The sign-off's runs amount to about 290 core-minutes on 8 cores (4 tran, 34 offset and
+4 fullscale runs make nearly all of it), so even a perfect packing needs about 36 minutes; and
+signoff starts the runs in the order of the rows, the specification's first, so the four fullscale
+runs, the longest, start only after the 34 offset runs (at 26.8 min) and end the run at 54.5 min.
+Not tried yet: a fullscale bench split into a start-up run and an overload run, which would pack
+into the end of the sign-off in about half the time, and offset runs shorter than 1.2 ms, which
+the settled-offset rows would have to show.
 
 ## Numerical check of the offset's tolerance
 
@@ -355,5 +362,5 @@ Offset bench of the first landing (C1 preset at vcm, before failure 16), mismatc
 (seed 2), gear, gmin=1e-10, 1 us maximum step:
 reltol 1e-3 gives offset_uv = 14.430 uV, reltol 1e-4 14.478 uV and reltol 1e-5 14.470 uV (813 s and
 1802 s, niced beside other runs). 1e-4 and 1e-5 agree within 0.01 uV, and the benches' 1e-3 is
-0.04 uV from 1e-5, inside the 1 uV asked. These three runs were made by hand on copies of the
-sign-off run's deck (build/scratch), outside CI.
+0.04 uV from 1e-5, inside the 1 uV of the settled-offset rows. These three runs were made on copies
+of the sign-off run's deck (build/scratch), outside CI.
