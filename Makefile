@@ -29,15 +29,15 @@ PICTURES := $(DRAWN:%=doc/%.png)
 all: netlist extracted
 	@echo "tran at tt: gain, settling, supply current (about 7 minutes of one core)"
 	signoff sim signoff/odelia.toml tran --corner tt
-	@echo "offset at tt, no mismatch (about 3 minutes)"
+	@echo "offset at tt, no mismatch (about 2 minutes)"
 	signoff sim signoff/odelia.toml offset --corner tt --samples 0
 
-CLOCKS := build/clk/clk_tran.inc build/clk/clk_offset.inc build/clk/clk_fullscale.inc build/clk/supplies_fullscale.inc
+CLOCKS := build/clk/tran.inc build/clk/offset.inc build/clk/fullscale.inc build/clk/powerup.inc
 
 netlist: $(NETLISTS) $(CLOCKS)
 
-# bench clocks and the fullscale bench's supplies, explicit PWL sources
-$(CLOCKS) &: benches/clock_pwl.tcl
+# each transient bench's timing, clock and, for fullscale and powerup, sources with breakpoints
+$(CLOCKS) &: benches/clock_pwl.tcl benches/timing.tcl
 	tclsh benches/clock_pwl.tcl build/clk
 
 # Each leaf cell becomes a .subckt whose ports are the schematic's iopins, in their order.

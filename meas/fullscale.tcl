@@ -1,9 +1,7 @@
 # Figures of the fullscale bench from its table (benches/fullscale.sp writes fullscale.dat). The
-# input sits at +10 mV from power-up, goes to the 20 mV overload at tover and to -10 mV at trelease.
-# Every figure comes from means of v(outp,outn) over whole clock periods, which start at multiples
-# of 20 us; a plateau's value is the mean of its last window (0.2 ms).
-#   startup_ms    from the start of the vddc ramp to the end of the last period whose mean lies
-#                 more than 0.5% of the +10 mV plateau's value away from it
+# input sits at +10 mV from the preset, goes to the 20 mV overload at tover and to -10 mV at
+# trelease (benches/timing.tcl). Every figure comes from means of v(outp,outn) over whole clock
+# periods; a plateau's value is the mean of its last window (0.2 ms).
 #   gain_fs_vv    (plateau at +10 mV - plateau at -10 mV) / 20 mV
 #   recovery_ms   from the release to the end of the last period whose mean lies more than 0.5% of
 #                 the -10 mV plateau's value away from it
@@ -11,69 +9,34 @@
 #                 a plateau that still moves shows here
 #   over_outp_v, over_outn_v, over_vod_v  the outputs over the last period of the overload
 #   vocm_v, idd_ua  output common mode and vdd current over the last window
-# A start-up or recovery that has not settled before the plateau's two windows begin, or a record
-# cut short, fails the script rather than giving a figure.
+# A recovery that has not settled before the plateau's two windows begin, or a record cut short,
+# fails the script rather than giving a figure.
 # Usage: tclsh meas/fullscale.tcl ?table? ; the table defaults to $SIGNOFF_DIR/fullscale.dat.
 set here [file dirname [file normalize [info script]]]
 source [file join $here odelia_meas.tcl]
+source [file join $here .. benches timing.tcl]
 
-# timing and levels of benches/fullscale.sp
-set period   20e-6
-set tvddc    62e-6
-set tover    3.0e-3
-set trelease 3.5e-3
-set tend     6.5e-3
+set period   $timing::period
+set tover    [timing::get fullscale tover]
+set trelease [timing::get fullscale trelease]
+set tend     [timing::get fullscale tend]
 set vfs      10e-3
 set window   0.2e-3
 set tol      0.005
 
-# period means over [a, b], the settling time from t0 against band*|final|, and the guard that the
-# settled stretch covers the plateau's two windows
-proc settled_time {t vod a b t0 final} {
-    global period window tol
-    set pm [odelia_meas::period_means $t $vod $a $period $b]
-    set s [odelia_meas::settle_time $pm $period $t0 0.0 $final $tol]
-    if {$t0 + $s > $b - 2 * $window + 1e-12} {
-        error [format "the output has not settled to %.1f%% by %.3f ms, before the windows of its plateau" \
-                   [expr {100 * $tol}] [expr {($b - 2 * $window) * 1e3}]]
-    }
-    return $s
-}
-
-proc drift {t vod b} {
-    global window
-    set last [odelia_meas::window_mean $t $vod [expr {$b - $window}] $b]
-    set before [odelia_meas::window_mean $t $vod [expr {$b - 2 * $window}] [expr {$b - $window}]]
-    if {$last == 0} { error "a plateau reads exactly 0 V" }
-    return [list $last [expr {100.0 * abs($last - $before) / abs($last)}]]
-}
-
-if {$argc >= 1} {
-    set file [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set file [file join $env(SIGNOFF_DIR) fullscale.dat]
-} else {
-    puts stderr "fullscale.tcl: no table given and SIGNOFF_DIR is not set"
-    exit 2
-}
 if {[catch {
-    set d [odelia_meas::read_table $file]
-    foreach need {time vod voc idd} {
-        if {![dict exists $d $need]} { error "column $need is missing from $file" }
-    }
+    set file [odelia_meas::table_path $argv fullscale.dat]
+    set d [odelia_meas::read_columns $file {time vod voc idd}]
     set t [dict get $d time]
     set vod [dict get $d vod]
     set voc [dict get $d voc]
     if {[lindex $t end] < $tend - 1e-9} { error "the record ends at [lindex $t end] s, before $tend s" }
 
-    # plateaus and their drift
-    lassign [drift $t $vod $tover] pos drift_pos
-    lassign [drift $t $vod $tend] neg drift_neg
+    # plateaus and their drift, the recovery from the release
+    lassign [odelia_meas::plateau_drift $t $vod $tover $window] pos drift_pos
+    lassign [odelia_meas::plateau_drift $t $vod $tend $window] neg drift_neg
     set gain [expr {($pos - $neg) / (2 * $vfs)}]
-
-    # start-up from vddc, recovery from the release
-    set startup [settled_time $t $vod 0.0 $tover $tvddc $pos]
-    set recovery [settled_time $t $vod $trelease $tend $trelease $neg]
+    set recovery [odelia_meas::settled_before $t $vod $trelease $tend $trelease $neg $period $tol $window]
 
     # the overload's last period
     set a [expr {$trelease - $period}]
@@ -88,7 +51,6 @@ if {[catch {
 puts [format "gain_fs_vv = %.5f" $gain]
 puts [format "plateau_neg_v = %.6f" $neg]
 puts [format "plateau_pos_v = %.6f" $pos]
-puts [format "startup_ms = %.4f" [expr {$startup * 1e3}]]
 puts [format "recovery_ms = %.4f" [expr {$recovery * 1e3}]]
 puts [format "drift_neg_pct = %.5f" $drift_neg]
 puts [format "drift_pos_pct = %.5f" $drift_pos]

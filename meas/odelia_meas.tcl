@@ -7,7 +7,7 @@ package provide odelia_meas 1.0
 
 namespace eval ::odelia_meas {
     namespace export read_table window_mean period_means settle_time pkpk ripple_peak phase_margin \
-        power_at power_integral fall_crossing
+        power_at power_integral fall_crossing plateau_drift settled_before table_path read_columns
 }
 
 # Read a table written by ngspice's wrdata with `set wr_vecnames` and `set wr_singlescale`:
@@ -112,6 +112,43 @@ proc ::odelia_meas::settle_time {pm period tstep base final tol} {
     }
     if {$judged == 0} { error "settle_time: no period after the step" }
     return [expr {$last - $tstep}]
+}
+
+# The table a bench's script reads: its first argument, or name in $SIGNOFF_DIR.
+proc ::odelia_meas::table_path {argv name} {
+    if {[llength $argv] >= 1} { return [lindex $argv 0] }
+    if {[info exists ::env(SIGNOFF_DIR)]} { return [file join $::env(SIGNOFF_DIR) $name] }
+    error "no table given and SIGNOFF_DIR is not set"
+}
+
+# read_table, and every column of cols must be there
+proc ::odelia_meas::read_columns {file cols} {
+    set d [read_table $file]
+    foreach need $cols {
+        if {![dict exists $d $need]} { error "column $need is missing from $file" }
+    }
+    return $d
+}
+
+# A plateau ending at b: the mean of its last window and how far, as a share in %, it moved from
+# the window before. Returns {mean drift_pct}.
+proc ::odelia_meas::plateau_drift {t y b window} {
+    set last [window_mean $t $y [expr {$b - $window}] $b]
+    set before [window_mean $t $y [expr {$b - 2 * $window}] [expr {$b - $window}]]
+    if {$last == 0} { error "plateau_drift: a plateau reads exactly 0 V" }
+    return [list $last [expr {100.0 * abs($last - $before) / abs($last)}]]
+}
+
+# Settling time from t0 of the period means over [a, b] (periods of `period` from a) into
+# tol*|final| of final, which must come before the plateau's two windows that end at b.
+proc ::odelia_meas::settled_before {t y a b t0 final period tol window} {
+    set pm [period_means $t $y $a $period $b]
+    set s [settle_time $pm $period $t0 0.0 $final $tol]
+    if {$t0 + $s > $b - 2 * $window + 1e-12} {
+        error [format "the output has not settled to %.1f%% by %.3f ms, before the windows of its plateau" \
+                   [expr {100 * $tol}] [expr {($b - 2 * $window) * 1e3}]]
+    }
+    return $s
 }
 
 # Peak-to-peak of a list of numbers.

@@ -1,29 +1,24 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here odelia_meas.tcl]
 
-set period 20e-6   ;# the bench's 50 kHz clock
-set tstep  1.0e-3  ;# the 2 mV step, after 1 ms of zero from preset integrators
-set tend   4.5e-3
+source [file join $here .. benches timing.tcl]
+set period $timing::period
+set tzero  [timing::get tran tzero]   ;# zero reading from here to the step
+set tstep  [timing::get tran tstep]   ;# the 2 mV step
+set tend   [timing::get tran tend]
 set vstep  2e-3
 
-if {$argc >= 1} {
-    set file [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set file [file join $env(SIGNOFF_DIR) tran.dat]
-} else {
-    puts stderr "tran.tcl: no table given and SIGNOFF_DIR is not set"
-    exit 2
-}
 if {[catch {
-    set d [odelia_meas::read_table $file]
-    foreach need {time vod voc idd vtap} {
-        if {![dict exists $d $need]} { error "column $need is missing from $file" }
-    }
+    set file [odelia_meas::table_path $argv tran.dat]
+    set d [odelia_meas::read_columns $file {time vod voc idd vtap}]
     set t [dict get $d time]
     set vod [dict get $d vod]
     if {[lindex $t end] < $tend - 1e-9} { error "the record ends at [lindex $t end] s, before $tend s" }
-    # zero reading: the last 0.5 ms before the step; plateau: the last 1 ms
-    set zero  [odelia_meas::window_mean $t $vod [expr {$tstep - 0.5e-3}] $tstep]
+    # zero reading: tzero to the step; plateau: the last 1 ms
+    set zero  [odelia_meas::window_mean $t $vod $tzero $tstep]
+    # the zero reading settled: its second half less its first, input-referred
+    set tmid [expr {($tzero + $tstep) / 2}]
+    set zero_drift [expr {([odelia_meas::window_mean $t $vod $tmid $tstep] - [odelia_meas::window_mean $t $vod $tzero $tmid]) / 100}]
     set final [odelia_meas::window_mean $t $vod [expr {$tend - 1e-3}] $tend]
     set gain [expr {($final - $zero) / $vstep}]
     # settling from period means; the limit cycle as their peak-to-peak over the last 1 ms
@@ -46,6 +41,7 @@ if {[catch {
 }
 puts [format "gain_vv = %.5f" $gain]
 puts [format "zero_mv = %.5f" [expr {$zero * 1e3}]]
+puts [format "zero_drift_uv = %.5f" [expr {$zero_drift * 1e6}]]
 puts [format "settle_ms = %.4f" [expr {$settle * 1e3}]]
 puts [format "cycle_pct = %.5f" $cycle]
 puts [format "idd_ua = %.4f" [expr {$idd * 1e6}]]

@@ -1,10 +1,11 @@
-# tcltest cases of meas/odelia_meas.tcl, meas/tran.tcl and meas/noise.tcl: signals with a known
+# tcltest cases of meas/odelia_meas.tcl and the benches' scripts in meas/: signals with a known
 # answer, tight enough to catch a factor of 2, a swapped edge or sign; worst picks in both orders;
 # missing and garbled input, which must fail.
 package require tcltest 2
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas odelia_meas.tcl]
+source [file join $root benches timing.tcl]
 set cases [file join $root tests cases]
 set pi [expr {acos(-1)}]
 
@@ -235,17 +236,25 @@ test table-missing {a missing file fails} -body {
 } -returnCodes error -match glob -result {*cannot read*}
 
 # --- meas/tran.tcl end to end -------------------------------------------------------------------------
-# A synthetic record: zero reading 10 mV (an offset of 100 uV), a step of 200 mV with a 300 us time
-# constant at 1.0 ms, a +-1 mV chopper square wave, 21 uA, CM 1.5 V, taps at beta times the output
-# (the square wave's edges are linear over one 0.125 us sample, so its half-period means are 1.25% short).
-proc write_tran {file {drop {}}} {
+# A synthetic record on the bench's timing (benches/timing.tcl): zero reading 10 mV (an offset of
+# 100 uV), a step of 200 mV with a 300 us time constant at tstep, a +-1 mV chopper square wave,
+# 21 uA, CM 1.5 V, taps at beta times the output (the square wave's edges are linear over one
+# 0.125 us sample, so its half-period means are 1.25% short). zslope adds a ramp of that many V/s
+# to the zero reading from tzero on.
+proc write_tran {file args} {
+    set o [dict merge {drop {} zslope 0} $args]
+    dict with o {}
+    set tstep [timing::get tran tstep]
+    set tzero [timing::get tran tzero]
     set cols {time vod voc idd vtap}
     set fh [open $file w]
     puts $fh [join [lsearch -all -inline -not -exact $cols $drop] " "]
-    for {set i 0} {$i <= 4500 * 8} {incr i} {
-        set t [expr {$i * 0.125e-6 * 1}]
+    set npt [expr {int(round([timing::get tran tend] / 0.125e-6))}]
+    for {set i 0} {$i <= $npt} {incr i} {
+        set t [expr {$i * 0.125e-6}]
         set ph [expr {fmod($t, 20e-6) < 10e-6 ? 1e-3 : -1e-3}]
-        set v [expr {0.01 + ($t > 1.0e-3 ? 0.2*(1 - exp(-($t - 1.0e-3)/300e-6)) : 0) + $ph}]
+        set v [expr {0.01 + ($t > $tstep ? 0.2*(1 - exp(-($t - $tstep)/300e-6)) : 0) + $ph}]
+        if {$t > $tzero && $t <= $tstep} { set v [expr {$v + $zslope * ($t - $tzero)}] }
         set row [dict create time $t vod $v voc 1.5 idd 21e-6 vtap [expr {0.01*$v}]]
         set out {}
         foreach c $cols { if {$c ne $drop} { lappend out [dict get $row $c] } }
@@ -253,22 +262,39 @@ proc write_tran {file {drop {}}} {
     }
     close $fh
 }
+proc tran_figs {file} {
+    set out [exec tclsh [file join $::root meas tran.tcl] $file]
+    set r {}
+    foreach {all n v} [regexp -all -inline -line {^(\S+) = (\S+)$} $out] { dict set r $n $v }
+    return $r
+}
 set tmp [file join [pwd] build tests]
 file mkdir $tmp
 test tran-known {tran.tcl on a known record: gain 100, 21 uA, ripple 1 mV, taps 2.1 mV stepping -20 uV} -body {
     set f [file join $tmp tran_known.dat]
     write_tran $f
-    set out [exec tclsh [file join $root meas tran.tcl] $f]
-    set r {}
-    foreach {all n v} [regexp -all -inline -line {^(\S+) = (\S+)$} $out] { dict set r $n $v }
-    list [near [dict get $r gain_vv] [expr {100*(1 - 0.3*(exp(-2.5/0.3) - exp(-3.5/0.3)))}] 0.002] \
+    set r [tran_figs $f]
+    # the plateau is the last 1 ms: from (tend - tstep - 1 ms) to (tend - tstep) after the step
+    set b [expr {([timing::get tran tend] - [timing::get tran tstep]) / 300e-6}]
+    set a [expr {$b - 1e-3 / 300e-6}]
+    list [near [dict get $r gain_vv] [expr {100*(1 - 0.3*(exp(-$a) - exp(-$b)))}] 0.002] \
          [near [dict get $r idd_ua] 21 1e-6] [near [dict get $r ripple_mv] 1.0 0.01] \
          [near [dict get $r zero_mv] 10 0.01] [expr {[dict get $r settle_ms] > 1.4 && [dict get $r settle_ms] < 1.7}] \
-         [near [dict get $r tap_step_uv] -20 0.5] [near [dict get $r tap_uv] 2100 0.5]
-} -result {1 1 1 1 1 1 1}
+         [near [dict get $r tap_step_uv] -20 0.5] [near [dict get $r tap_uv] 2100 0.5] \
+         [expr {abs([dict get $r zero_drift_uv]) < 1e-3}]
+} -result {1 1 1 1 1 1 1 1}
+# a ramp of 1 V/s over the zero window: its two halves' means differ by 1 V/s times half the window,
+# input-referred through G = 100
+test tran-zero-drift {a zero reading that still moves shows in zero_drift_uv, with its sign} -body {
+    set f [file join $tmp tran_zdrift.dat]
+    write_tran $f zslope -1.0
+    set r [tran_figs $f]
+    set half [expr {([timing::get tran tstep] - [timing::get tran tzero]) / 2}]
+    near [dict get $r zero_drift_uv] [expr {-1.0 * $half / 100 * 1e6}] 0.01
+} -result 1
 test tran-missing-column {a record without the tap column fails} -body {
     set f [file join $tmp tran_notap.dat]
-    write_tran $f vtap
+    write_tran $f drop vtap
     exec tclsh [file join $root meas tran.tcl] $f
 } -returnCodes error -match glob -result {*column vtap is missing*}
 test tran-no-file {no record fails} -body {
@@ -367,41 +393,7 @@ test noise-missing {no record fails} -body {
     noise_figs [file join $cases nothing_here]
 } -returnCodes error -match glob -result {*cannot read*}
 
-# --- meas/fullscale.tcl --------------------------------------------------------------------------------
-# A synthetic record on the bench's timing: 0 V until vddc at 62 us, then an exponential start-up
-# to +0.998 V (tau ts, 120 us), the overload clipped at 1.72 V (common mode 1.47 V) from 3.0 ms, and
-# an exponential recovery from the clip to -0.999 V (tau tr, 120 us) from the release at 3.5 ms, with
-# a +-1 mV chopper square wave; gain (0.998 + 0.999) / 20 mV = 99.85. slope adds a ramp of that many
-# V/s to the last 0.4 ms of one plateau (pos or neg).
-proc write_fullscale {file args} {
-    set o [dict merge {ts 120e-6 tr 120e-6 slope 0 on pos drop {} tend 6.5e-3} $args]
-    dict with o {}
-    set cols {time vod voc idd}
-    set fh [open $file w]
-    puts $fh [join [lsearch -all -inline -not -exact $cols $drop] " "]
-    set npt [expr {int(round($tend / 0.25e-6))}]
-    for {set i 0} {$i <= $npt} {incr i} {
-        set t [expr {$i * 0.25e-6}]
-        set ph [expr {fmod($t, 20e-6) < 10e-6 ? 1e-3 : -1e-3}]
-        set voc 1.5
-        if {$t <= 62e-6} {
-            set v 0.0; set ph 0.0
-        } elseif {$t <= 3.0e-3} {
-            set v [expr {0.998 * (1 - exp(-($t - 62e-6) / $ts))}]
-            if {$on eq "pos" && $t > 2.6e-3} { set v [expr {$v + $slope * ($t - 2.6e-3)}] }
-        } elseif {$t <= 3.5e-3} {
-            set v 1.72; set voc 1.47
-        } else {
-            set v [expr {-0.999 + (1.72 + 0.999) * exp(-($t - 3.5e-3) / $tr)}]
-            if {$on eq "neg" && $t > 6.1e-3} { set v [expr {$v + $slope * ($t - 6.1e-3)}] }
-        }
-        set row [dict create time $t vod [expr {$v + $ph}] voc $voc idd 23e-6]
-        set out {}
-        foreach c $cols { if {$c ne $drop} { lappend out [dict get $row $c] } }
-        puts $fh [join $out " "]
-    }
-    close $fh
-}
+# --- meas/fullscale.tcl and meas/powerup.tcl ------------------------------------------------------------
 # settling of period means (periods from 0, every 20 us) of final*(1 - exp(-(t - t0)/tau)) after t0,
 # band tol*|final|, judged from the first period that starts after t0: returns the time from t0
 proc expsettle_from {t0 tau P tol} {
@@ -424,62 +416,161 @@ proc expsettle_back {t0 tau P tol r} {
     }
     expr {$last - $t0}
 }
-proc fullscale_figs {file} {
-    set out [exec tclsh [file join $::root meas fullscale.tcl] $file]
+proc figs_of {script file} {
+    set out [exec tclsh [file join $::root meas $script] $file]
     set r {}
     foreach {all n v} [regexp -all -inline -line {^(\S+) = (\S+)$} $out] { dict set r $n $v }
     return $r
 }
-test fullscale-known {fullscale.tcl on a known record: gain, start-up, recovery, the overload's outputs} -body {
+
+# The fullscale bench on its timing: +0.998 V from the preset, the overload clipped at 1.72 V
+# (common mode 1.47 V) from tover, and an exponential recovery from the clip to -0.999 V (tau tr,
+# 120 us) from the release, with a +-1 mV chopper square wave; gain (0.998 + 0.999) / 20 mV = 99.85.
+# slope adds a ramp of that many V/s to the last 0.4 ms of one plateau (pos or neg).
+proc write_fullscale {file args} {
+    set o [dict merge [list tr 120e-6 slope 0 on pos drop {} tend [timing::get fullscale tend]] $args]
+    dict with o {}
+    set tover [timing::get fullscale tover]
+    set trel [timing::get fullscale trelease]
+    set tfull [timing::get fullscale tend]
+    set cols {time vod voc idd}
+    set fh [open $file w]
+    puts $fh [join [lsearch -all -inline -not -exact $cols $drop] " "]
+    set npt [expr {int(round($tend / 0.25e-6))}]
+    for {set i 0} {$i <= $npt} {incr i} {
+        set t [expr {$i * 0.25e-6}]
+        set ph [expr {fmod($t, 20e-6) < 10e-6 ? 1e-3 : -1e-3}]
+        set voc 1.5
+        if {$t <= $tover} {
+            set v 0.998
+            if {$on eq "pos" && $t > $tover - 0.4e-3} { set v [expr {$v + $slope * ($t - $tover + 0.4e-3)}] }
+        } elseif {$t <= $trel} {
+            set v 1.72; set voc 1.47
+        } else {
+            set v [expr {-0.999 + (1.72 + 0.999) * exp(-($t - $trel) / $tr)}]
+            if {$on eq "neg" && $t > $tfull - 0.4e-3} { set v [expr {$v + $slope * ($t - $tfull + 0.4e-3)}] }
+        }
+        set row [dict create time $t vod [expr {$v + $ph}] voc $voc idd 23e-6]
+        set out {}
+        foreach c $cols { if {$c ne $drop} { lappend out [dict get $row $c] } }
+        puts $fh [join $out " "]
+    }
+    close $fh
+}
+test fullscale-known {fullscale.tcl on a known record: gain, recovery, the overload's outputs} -body {
     set f [file join $tmp fullscale_known.dat]
     write_fullscale $f
-    set r [fullscale_figs $f]
-    set su [expr {1e3 * [expsettle_from 62e-6 120e-6 20e-6 0.005]}]
-    set rc [expr {1e3 * [expsettle_back 3.5e-3 120e-6 20e-6 0.005 [expr {-1.72/0.999}]]}]
-    list [near [dict get $r gain_fs_vv] 99.85 0.001] [near [dict get $r startup_ms] $su 1e-6] \
-         [near [dict get $r recovery_ms] $rc 1e-6] [expr {$su > 0.55 && $su < 0.75 && $rc > 0.65 && $rc < 0.85}] \
+    set r [figs_of fullscale.tcl $f]
+    set rc [expr {1e3 * [expsettle_back [timing::get fullscale trelease] 120e-6 20e-6 0.005 [expr {-1.72/0.999}]]}]
+    list [near [dict get $r gain_fs_vv] 99.85 0.001] [near [dict get $r recovery_ms] $rc 1e-6] \
+         [expr {$rc > 0.65 && $rc < 0.85}] \
          [near [dict get $r over_outp_v] 2.33 1e-4] [near [dict get $r over_outn_v] 0.61 1e-4] \
          [near [dict get $r idd_ua] 23 1e-6] [expr {[dict get $r drift_pct] < 1e-4}]
-} -result {1 1 1 1 1 1 1 1}
-# the +10 mV plateau is then 6e-5 short of its final value, which may move the figure by a period
-test fullscale-slower {twice the time constants: start-up and recovery as their closed forms} -body {
+} -result {1 1 1 1 1 1 1}
+test fullscale-slower {twice the time constant: the recovery as its closed form} -body {
     set f [file join $tmp fullscale_slow.dat]
-    write_fullscale $f ts 240e-6 tr 240e-6
-    set r [fullscale_figs $f]
-    list [near [dict get $r startup_ms] [expr {1e3 * [expsettle_from 62e-6 240e-6 20e-6 0.005]}] 0.0201] \
-         [near [dict get $r recovery_ms] [expr {1e3 * [expsettle_back 3.5e-3 240e-6 20e-6 0.005 [expr {-1.72/0.999}]]}] 0.0201]
-} -result {1 1}
+    write_fullscale $f tr 240e-6
+    set r [figs_of fullscale.tcl $f]
+    near [dict get $r recovery_ms] [expr {1e3 * [expsettle_back [timing::get fullscale trelease] 240e-6 20e-6 0.005 [expr {-1.72/0.999}]]}] 0.0201
+} -result 1
 test fullscale-drift-neg {a plateau still moving at -10 mV sets drift_pct: 1 V/s over 0.2 ms of 0.999 V} -body {
     set f [file join $tmp fullscale_dneg.dat]
     write_fullscale $f slope 1.0 on neg
-    set r [fullscale_figs $f]
+    set r [figs_of fullscale.tcl $f]
     list [near [dict get $r drift_pct] [expr {100 * 0.2e-3 / 0.999}] 0.002] \
          [expr {[dict get $r drift_pos_pct] < 1e-4}]
 } -result {1 1}
 test fullscale-drift-pos {the same ramp on the +10 mV plateau, the other order} -body {
     set f [file join $tmp fullscale_dpos.dat]
     write_fullscale $f slope -1.0 on pos
-    set r [fullscale_figs $f]
+    set r [figs_of fullscale.tcl $f]
     list [near [dict get $r drift_pct] [expr {100 * 0.2e-3 / 0.998}] 0.002] \
          [expr {[dict get $r drift_neg_pct] < 1e-4}]
 } -result {1 1}
-test fullscale-unsettled {a start-up too slow to settle before the plateau's windows fails} -body {
+test fullscale-unsettled {a recovery too slow to settle before the plateau's windows fails} -body {
     set f [file join $tmp fullscale_unsettled.dat]
-    write_fullscale $f ts 700e-6
-    fullscale_figs $f
+    write_fullscale $f tr 700e-6
+    figs_of fullscale.tcl $f
 } -returnCodes error -match glob -result {*has not settled*}
 test fullscale-short {a record cut short fails} -body {
     set f [file join $tmp fullscale_short.dat]
-    write_fullscale $f tend 6.0e-3
-    fullscale_figs $f
-} -returnCodes error -match glob -result {*before 6.5e-3 s*}
+    write_fullscale $f tend [expr {[timing::get fullscale tend] - 0.5e-3}]
+    figs_of fullscale.tcl $f
+} -returnCodes error -match glob -result {*before*s*}
 test fullscale-missing-column {a record without the supply current fails} -body {
     set f [file join $tmp fullscale_noidd.dat]
     write_fullscale $f drop idd
-    fullscale_figs $f
+    figs_of fullscale.tcl $f
 } -returnCodes error -match glob -result {*column idd is missing*}
+
+# The powerup bench on its timing: 0 V until tvddc, then an exponential start-up to +0.998 V (tau
+# ts, 120 us) with a +-1 mV chopper square wave; slope adds a ramp to the last 0.4 ms.
+proc write_powerup {file args} {
+    set o [dict merge [list ts 120e-6 slope 0 drop {} tend [timing::get powerup tend]] $args]
+    dict with o {}
+    set ton [timing::get powerup tvddc]
+    set tfull [timing::get powerup tend]
+    set cols {time vod voc idd}
+    set fh [open $file w]
+    puts $fh [join [lsearch -all -inline -not -exact $cols $drop] " "]
+    set npt [expr {int(round($tend / 0.25e-6))}]
+    for {set i 0} {$i <= $npt} {incr i} {
+        set t [expr {$i * 0.25e-6}]
+        set ph [expr {fmod($t, 20e-6) < 10e-6 ? 1e-3 : -1e-3}]
+        if {$t <= $ton} {
+            set v 0.0; set ph 0.0
+        } else {
+            set v [expr {0.998 * (1 - exp(-($t - $ton) / $ts))}]
+            if {$t > $tfull - 0.4e-3} { set v [expr {$v + $slope * ($t - $tfull + 0.4e-3)}] }
+        }
+        set row [dict create time $t vod [expr {$v + $ph}] voc 1.5 idd 23e-6]
+        set out {}
+        foreach c $cols { if {$c ne $drop} { lappend out [dict get $row $c] } }
+        puts $fh [join $out " "]
+    }
+    close $fh
+}
+test powerup-known {powerup.tcl on a known record: start-up as its closed form, the plateau, 23 uA} -body {
+    set f [file join $tmp powerup_known.dat]
+    write_powerup $f
+    set r [figs_of powerup.tcl $f]
+    set su [expr {1e3 * [expsettle_from [timing::get powerup tvddc] 120e-6 20e-6 0.005]}]
+    list [near [dict get $r startup_ms] $su 1e-6] [expr {$su > 0.55 && $su < 0.75}] \
+         [near [dict get $r plateau_pos_v] 0.998 1e-4] [near [dict get $r idd_ua] 23 1e-6] \
+         [expr {[dict get $r drift_pct] < 1e-4}]
+} -result {1 1 1 1 1}
+test powerup-slower {twice the time constant: start-up as its closed form} -body {
+    set f [file join $tmp powerup_slow.dat]
+    write_powerup $f ts 240e-6
+    set r [figs_of powerup.tcl $f]
+    near [dict get $r startup_ms] [expr {1e3 * [expsettle_from [timing::get powerup tvddc] 240e-6 20e-6 0.005]}] 0.0201
+} -result 1
+test powerup-drift {a plateau still moving sets drift_pct: 1 V/s over 0.2 ms of 0.998 V} -body {
+    set f [file join $tmp powerup_drift.dat]
+    write_powerup $f slope 1.0
+    set r [figs_of powerup.tcl $f]
+    near [dict get $r drift_pct] [expr {100 * 0.2e-3 / 0.998}] 0.002
+} -result 1
+test powerup-unsettled {a start-up too slow to settle before the plateau's windows fails} -body {
+    set f [file join $tmp powerup_unsettled.dat]
+    write_powerup $f ts 700e-6
+    figs_of powerup.tcl $f
+} -returnCodes error -match glob -result {*has not settled*}
+test powerup-short {a record cut short fails} -body {
+    set f [file join $tmp powerup_short.dat]
+    write_powerup $f tend [expr {[timing::get powerup tend] - 0.5e-3}]
+    figs_of powerup.tcl $f
+} -returnCodes error -match glob -result {*before*s*}
+test powerup-missing-column {a record without the output common mode fails} -body {
+    set f [file join $tmp powerup_novoc.dat]
+    write_powerup $f drop voc
+    figs_of powerup.tcl $f
+} -returnCodes error -match glob -result {*column voc is missing*}
 test fullscale-no-file {no record fails} -body {
-    fullscale_figs [file join $tmp nothing.dat]
+    figs_of fullscale.tcl [file join $tmp nothing.dat]
+} -returnCodes error -match glob -result {*cannot read*}
+test powerup-no-file {no record fails} -body {
+    figs_of powerup.tcl [file join $tmp nothing.dat]
 } -returnCodes error -match glob -result {*cannot read*}
 
 cleanupTests

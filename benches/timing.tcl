@@ -1,0 +1,37 @@
+# Timing of the whole-circuit transient benches, one source for both sides: benches/clock_pwl.tcl
+# writes it into each bench's include in build/clk (.param for the netlist, .csparam for the
+# control section), and the scripts in meas/ and tests/ source this file.
+namespace eval timing {
+    # the chopping clock: 50 kHz, high (p1) for `thigh` of each period, 5 ns edges
+    variable period 20e-6
+    variable edge 5e-9
+
+    # tstart: how far into its first p1 the clock begins. The preset benches (benches/preset.inc)
+    # start in the middle of p1, where C1's triangular ripple crosses its mean.
+    variable bench [dict create]
+
+    # tran: zero over tzero-tstep, the 2 mV step at tstep, the plateau over the last 1 ms
+    # (2.5-3.5 ms after the step, past the slowest corner's ringing)
+    dict set bench tran {thigh 10.0e-6 tstart 5.0e-6 tzero 0.1e-3 tstep 0.3e-3 tend 3.8e-3}
+
+    # offset: 49.5% high, the low end of the accepted duty range; two windows of whole periods
+    dict set bench offset {thigh 9.9e-6 tstart 4.95e-6 tw1 0.3e-3 tw2 0.5e-3 tend 0.7e-3}
+
+    # fullscale: +10 mV from the preset, the 20 mV overload over tover-trelease, then -10 mV for
+    # 3 ms, the ringing of the slowest corner's recovery
+    dict set bench fullscale {thigh 10.0e-6 tstart 5.0e-6 tover 0.5e-3 trelease 1.0e-3 tend 4.0e-3}
+
+    # powerup: vdd, ibias and vcm rise over 0-10 us, vddc over tvddc-tvddc_full; the clock follows
+    # vddc; +10 mV throughout
+    dict set bench powerup {thigh 10.0e-6 tstart 0 tvddc 62e-6 tvddc_full 67e-6 tend 3.0e-3}
+
+    # the share of each period in p1, which the preset weighs the two phases with
+    proc p1_share {name} {
+        variable period
+        expr {[dict get $timing::bench $name thigh] / $period}
+    }
+    proc get {name key} {
+        variable bench
+        dict get $bench $name $key
+    }
+}
