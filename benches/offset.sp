@@ -1,5 +1,8 @@
 ODELIA whole circuit: residual input offset, zero input, chopping at 50 kHz
 .include "../spice/odelia.spice"
+* trtol 15, not 7: half the time points at the clock edges for 0.04 uV of offset at most
+* (doc/design-notes.md, failure 25)
+.options trtol=15
 
 * supplies and bias
 Vdd vdd 0 dc {vdd}

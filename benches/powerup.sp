@@ -1,5 +1,8 @@
 ODELIA whole circuit: power-up at +10 mV, chopping at 50 kHz
 .include "../spice/odelia.spice"
+* trtol 15, not 7: half the time points at the clock edges for 0.04 uV of offset at most
+* (doc/design-notes.md, failure 25)
+.options trtol=15
 .param vfs = 10m
 
 * timing, supplies and clock: vdd, ibias and vcm from 0 V over 10 us, vddc 50 us after vdd

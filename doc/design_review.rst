@@ -47,13 +47,13 @@ signoff/odelia.toml and signoff/odelia_core.toml in ``.ci/run``; its figures sta
    * - R6
      - full-scale swing and overload had no headroom and no bench
      - medium
-     - the fullscale bench; the buffer's pull-up raised to 2.5 uA
-     - fullscale rows fullscale_gain, overload_recovery, startup, fullscale_settled (CI)
+     - the fullscale and powerup benches; the buffer's pull-up raised to 2.5 uA
+     - rows fullscale_gain, overload_recovery, fullscale_settled, startup, startup_settled (CI)
    * - R7
      - the verification would not fit CI's 30 minutes
      - medium
      - a short gate chain, explicit PWL clocks, fixed tolerances, parallel fingers of the extracted
-       core merged
+       core merged, the long benches started at the chopped loop's state and run at trtol 15
      - .ci/run prints the wall time of each configuration; doc/design-notes.md records the cost
        of a period and the offset at reltol 1e-3, 1e-4 and 1e-5
    * - S1
@@ -107,7 +107,7 @@ signoff/odelia.toml and signoff/odelia_core.toml in ``.ci/run``; its figures sta
      - low
      - none in the circuit: at power-up both phase lines sit at vdd until vddc comes, which
        shorts the modulators' sides together but harms nothing; the loop then starts from there
-     - fullscale bench powers vdd up first and vddc 50 us later; startup row (CI)
+     - powerup bench powers vdd up first and vddc 50 us later; startup row (CI)
    * - D7
      - the repository read less well than its circuits
      - low

@@ -37,16 +37,25 @@ from there when the clock runs.
 Bench conventions: the source is 50 kOhm per side with 2 pF at each input pin (the sensor's lead
 and the bond pad); the clock comes through 1 kOhm with 5 ns edges; each output carries 5 pF; the
 schematic netlists carry estimated wire loads. The benches run ngspice with gear integration,
-reltol 1e-3, gmin 1e-10 and a 1 us maximum step, and write every clock edge and supply ramp as an
-explicit PWL with corners inside it (benches/clock_pwl.tcl), and the fullscale bench adds
-breakpoints every 0.2 us where the loop runs far from its state (start, overload, release): the
-kit's PSP103 model has no Newton voltage limiting, and a step taken far across a moving input let
-Newton run away (doc/design-notes.md, failure 22).
+reltol 1e-3, trtol 15, gmin 1e-10 and a 1 us maximum step, and write every clock edge and supply
+ramp as an explicit PWL with corners inside it; the fullscale and powerup benches add breakpoints
+every 0.2 us where the loop runs far from its state (start, overload, release): the kit's PSP103
+model has no Newton voltage limiting, and a step taken far across a moving input let Newton run
+away (doc/design-notes.md, failure 22). The tran, offset and fullscale benches start at the chopped
+loop's state (benches/preset.inc): the loop is solved parked in each phase, C1 and C2 start with
+the outputs at the two phases' mean weighted by the clock's duty, and the clock starts in the
+middle of p1. Each transient bench's timing (steps, windows, length, the clock's duty) lives in
+benches/timing.tcl, which both the decks (through the includes that benches/clock_pwl.tcl writes
+into build/clk) and the scripts in meas/ read.
 
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone (`signoff run
-signoff/odelia.toml`, 2026-12-23, commit f8a7339; its table: build/signoff/odelia/spec/table.md).
+signoff/odelia.toml`, 2026-12-23, commit 2430922; its table: build/signoff/odelia/spec/table.md),
+except the clock rows, which come from the run of commit f8a7339: the run of 2430922 took trtol 15
+for every bench, and the clock bench's dead times read up to 0.44 ns short under it, so the clock
+bench and the block benches are back at ngspice's default and only the four long whole-circuit
+benches set trtol 15 (doc/design-notes.md, failure 25).
 The whole circuit is spice/odelia.spice over the **extracted** odelia_inmod and odelia_preamp (Magic,
 capacitance only, fingers merged: build/extracted/merged) and the **schematic** netlists of every
 other cell (build/xschem, with estimated wire loads). Corners: tt (3.3 V, 27 C), ss_hot (3.0 V,
@@ -55,11 +64,11 @@ other cell (build/xschem, with estimated wire loads). Corners: tt (3.3 V, 27 C),
 
 | row | limit | worst | corner | range over corners | status |
 |---|---|---|---|---|---|
-| function_tt: main function at typical | 95-105 V/V | 100.022 V/V | tt | - | met |
-| function: main function, every corner | 95-105 V/V | 100.028 V/V | ss_hot | 100.022-100.028 | met |
-| gain: closed-loop gain, 50 kOhm per side | 99.7-100.3 V/V | 100.028 V/V | ss_hot | 100.022-100.028 | met |
-| offset_mc: \|mean\| + 3 sigma, 30 samples at tt, clk 49.5% high | +-50 uV | 18.1 uV | tt | samples -9.7 to +16.6 uV | met |
-| offset_sys: systematic offset, extracted core | +-15 uV | 0.108 uV | ff_cold | 0.0066-0.108 | met |
+| function_tt: main function at typical | 95-105 V/V | 100.023 V/V | tt | - | met |
+| function: main function, every corner | 95-105 V/V | 100.026 V/V | ss_hot | 100.023-100.026 | met |
+| gain: closed-loop gain, 50 kOhm per side | 99.7-100.3 V/V | 100.026 V/V | ss_hot | 100.023-100.026 | met |
+| offset_mc: \|mean\| + 3 sigma, 30 samples at tt, clk 49.5% high | +-50 uV | 17.1 uV | tt | samples -9.2 to +15.8 uV | met |
+| offset_sys: systematic offset, extracted core | +-15 uV | 0.111 uV | ff_cold | 0.0028-0.111 | met |
 | noise: input floor, estimate from .noise, modulators parked | <= 60 nV/rtHz | 45.7 nV/rtHz | ss_hot | 34.8-45.7 | met (an estimate) |
 | bw: -3 dB corner, modulators parked | 0.7-1.4 kHz | 0.777 kHz | ss_hot | 0.777-1.253 | met |
 | settle: 2 mV step to 0.5%, period-averaged | <= 3 ms | 1.44 ms | ss_hot | 0.90-1.44 | met |
@@ -68,23 +77,25 @@ other cell (build/xschem, with estimated wire loads). Corners: tt (3.3 V, 27 C),
 | buf_pm: output buffer, divider + 5 pF | >= 60 deg | 119.3 deg | ff_cold | 119.3-131.9 | met |
 | gm2_pm: Gm2's local loop through both buffers | >= 60 deg | 89.3 deg | ff_cold | 89.3-89.9 | met |
 | cmfb_pm: Gm1's common-mode loop, C1 | >= 45 deg | 89.6 deg | ff_cold | 89.6-89.7 | met |
-| ripple (stretch): chopper ripple at the output, peak | <= 1 mV | 0.0022 mV | ss_hot | 0.0010-0.0022 | met |
+| ripple (stretch): chopper ripple at the output, peak | <= 1 mV | 0.0017 mV | ss_hot | 0.0010-0.0017 | met |
 | nonlin (stretch): +-10 mV, from the model | <= 0.05 % | - | - | - | no model yet |
 | model_gain: model against transistors | +-0.2 % | - | - | - | no model yet (signoff/pending) |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_drc | 0 / >= 0 | - | - | - | no RTL or flow yet (signoff/pending) |
-| ls_cross_dead (project): dead time, vdd 3.6 V with the corner's vddc | >= 2 ns | 4.52 ns | ff_cold | 4.52-7.87 | met |
-| clock_dead (project): dead time at the switch gates | >= 2 ns | 4.52 ns | ff_cold | 4.52-7.87 | met |
-| nonov_dead_min / max (project): dead time at ph1/ph2 | 3-10 ns | 3.92 / 7.51 ns | ff_cold / ss_cold | 3.92-7.51 | met |
-| clock_switching (project): every phase line swings rail to rail | 1 | 1 | all | - | met |
-| offset_settled (project): late windows of the offset bench agree | +-1 uV | -0.00095 uV | ff_cold | every corner within 0.001 uV | met |
-| offset_settled_mc (project): the same, every mismatch sample | +-1 uV | -0.58 uV | tt | -0.58 to +0.37 uV | met |
-| fullscale_gain (project): (out at +10 mV - out at -10 mV) / 20 mV | 99.7-100.3 V/V | 100.032 V/V | ss_cold | 100.023-100.032 | met |
+| fullscale_gain (project): (out at +10 mV - out at -10 mV) / 20 mV | 99.7-100.3 V/V | 100.026 V/V | ss_cold | 100.020-100.026 | met |
 | overload_recovery (project): 20 mV held 0.5 ms, to 0.5% of the -10 mV output | <= 3 ms | 1.92 ms | ss_cold | 1.22-1.92 | met |
 | startup (project): from vddc (50 us after vdd) to 0.5% of the +10 mV output | <= 3 ms | 1.78 ms | ss_hot | 1.22-1.78 | met |
-| fullscale_settled (project): last two 0.2 ms windows of each plateau agree | <= 0.05 % | 0.021 % | ss_hot | 0.0002-0.021 | met |
+| fullscale_settled (project): last two 0.2 ms windows of each plateau agree | <= 0.05 % | 0.019 % | ss_cold | 0.010-0.019 | met |
+| startup_settled (project): the same, the powerup bench's plateau | <= 0.05 % | 0.021 % | ss_hot | 0.0001-0.021 | met |
+| ls_cross_dead (project): dead time, vdd 3.6 V with the corner's vddc | >= 2 ns | 4.52 ns | ff_cold | 4.52-7.87 | met (run of f8a7339) |
+| clock_dead (project): dead time at the switch gates | >= 2 ns | 4.52 ns | ff_cold | 4.52-7.87 | met (run of f8a7339) |
+| nonov_dead_min / max (project): dead time at ph1/ph2 | 3-10 ns | 3.92 / 7.51 ns | ff_cold / ss_cold | 3.92-7.51 | met (run of f8a7339) |
+| clock_switching (project): every phase line swings rail to rail | 1 | 1 | all | - | met |
+| offset_settled (project): the offset bench's two windows agree | +-1 uV | 0.011 uV | ff_cold | every corner within 0.012 uV | met |
+| offset_settled_mc (project): the same, every mismatch sample | +-1 uV | -0.47 uV | tt | -0.47 to +0.43 uV | met |
+| tran_zero_settled (project): the tran bench's zero reading, its two halves agree | +-1 uV | 0.037 uV | ff_cold | -0.009 to +0.037 uV | met |
 
 At tt the tran bench also prints the output common mode, vocm_v = 1.502 V, and the divider taps,
-tap_uv = 2000.04 uV with tap_step_uv = -0.044 uV between the halves of a period: the divider is
+tap_uv = 2000.05 uV with tap_step_uv = 0.044 uV between the halves of a period: the divider is
 static across the swaps (a divider flipping with the phases would step by 4000 uV). The noise bench
 prints the composed input density at 1 kHz, 46.7 nV/rtHz at tt and 59.4 at ss_hot, and its
 integral from 10 Hz to f3dB, 1.24-1.34 uV over the corners. In the overload the outputs reach
@@ -145,8 +156,9 @@ LVS catches it.
 
 `.ci/run` builds everything from source (netlists, clocks, layout and its extraction), runs
 `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending and
-each configuration's wall time: 3385 s in all on this machine's 8 cores (2026-12-23), most of it
-the transient runs of the whole circuit (doc/design-notes.md, "Length of each bench").
+each configuration's wall time: 1329 s in all on this machine's 8 cores (2026-12-23, commit
+2430922), most of it the transient runs of the whole circuit (doc/design-notes.md, "Length of each
+bench").
 
 The project needs **signoff**, the machine's sign-off command, with ngspice, xschem, tclsh, Magic,
 KLayout (its Python module in `$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. signoff judges
@@ -160,8 +172,8 @@ means that every item that failed is listed, with its reason, in signoff/pending
 |---|---|
 | xschem/ | the leaf cells, one xschem schematic and symbol each, sizes with their reasons beside the devices |
 | spice/odelia.spice | the hand-written top level and the estimated wire loads between blocks |
-| benches/ | whole-circuit ngspice decks (tran, offset, fullscale, ac, noise, loop-gain benches); benches/blocks/ the block benches; clock_pwl.tcl writes the benches' clocks and the fullscale supplies into build/clk; crossings.toml the corners of `make crossings` |
-| meas/ | Tcl measurement: whole-period means, settling, limit cycle, ripple, full scale, noise composition |
+| benches/ | whole-circuit ngspice decks (tran, offset, fullscale, powerup, ac, noise, loop-gain benches); preset.inc, the start at the chopped loop's state; timing.tcl, each transient bench's timing; clock_pwl.tcl writes each bench's timing, clock and sources into build/clk; benches/blocks/ the block benches; crossings.toml the corners of `make crossings` |
+| meas/ | Tcl measurement: whole-period means, settling, limit cycle, ripple, full scale, power-up, noise composition |
 | layout/ | core.tcl (the Magic script of the drawn core), extblock.py (EXTBlock over the rppd), merge_fingers.tcl (parallel fingers of the extraction merged), png.py (the pictures) |
 | tests/ | tcltest cases of meas/ and layout/merge_fingers.tcl (`tclsh tests/all.tcl`), inputs in tests/cases/, listed misses in misses.txt; tests/faults/ the planted faults |
 | signoff/ | odelia.toml (the sign-off configuration), odelia.limits.toml (locked), odelia_core.toml (the drawn core, kind analog), pending |

@@ -188,6 +188,43 @@ spice/odelia.spice unless a line says otherwise.
    0.5-1.0 ms and steps at 1.0 ms; the run is 4.5 ms instead of 6 ms, with the same 3.5 ms plateau.
    gain_vv 100.0222 V/V and settle_ms 1.12 at tt against 100.0225 V/V and 1.12 ms from the 6 ms
    bench of the first CI run (`signoff sim ... tran --corner tt`, schematic with the extracted core).
+25. **CI took 56 minutes, not 30.** The sign-off's runs came to about 290 core-minutes (34 offset
+   runs of 1.2 ms, 4 tran runs of 4.5 ms and 4 fullscale runs of 6.5 ms made nearly all of it), and
+   signoff starts runs in the order of the rows, so the fullscale runs, 20-28 min each, began only
+   after the offset runs, at 26.8 min. Each offset run needed its 1.2 ms because the loop, preset
+   at the parked operating point with the outputs moved to zero, still had to travel to the
+   chopped offset (raw x (2D - 1), up to 16 uV at the input) and rang on the way: mismatch sample
+   20 read -9.8, -16.1, -10.6, -1.8, 6.2, 11.8, 15.1, 16.6, 16.9, 16.8, 16.4, 16.1 uV over
+   successive 0.1 ms windows. Fix, in the benches (benches/preset.inc): the loop is solved parked
+   in p2 and then in p1, and C1 and C2 start with the outputs at d vod_1 + (1 - d) vod_2, where
+   the chopped loop's mean error current vanishes (d the share of p1); the clock starts in the
+   middle of p1, where C1's triangular ripple crosses its mean. The same sample then read 15.74,
+   15.89, 15.90, 15.86, 15.81, 15.76, 15.73, 15.72, 15.71, 15.71, 15.71, 15.71 uV (scratch copies of
+   the CI decks, trtol 15); neither change alone was enough (the estimate with the clock starting
+   at p1 read 5.9, -4.1, -3.2, 2.0, ... 16.1 uV). Over the 30 samples at tt (`signoff sim ...
+   offset --corner tt --samples 30`, the windows taken from each run's record), the two windows'
+   difference is at most 0.21 uV over 0.4-0.6/0.6-0.8 ms, 0.47 uV over 0.3-0.5/0.5-0.7 ms and
+   0.84 uV over 0.2-0.4/0.4-0.6 ms, and |mean| + 3 sigma moves by under 0.06 uV between them; the
+   offset bench takes 0.3-0.5/0.5-0.7 ms and is 0.7 ms long. The tran bench uses the same preset,
+   reads its zero over 0.1-0.3 ms (its halves within 0.01 uV at tt) and steps at 0.3 ms (3.8 ms).
+   The fullscale bench became two: fullscale starts from the preset at +10 mV, overloads at
+   0.5 ms and returns to -10 mV at 1.0 ms for 3 ms (4.0 ms); powerup keeps the power-up and the
+   +10 mV plateau (3.0 ms), with its own settled row, startup_settled. The preset misses the
+   chopped loop's gain (0.025% above the parked one), so the +10 mV plateau still moves by
+   0.010% (tt) and 0.012% (ss_cold) between its two windows, under fullscale_settled's 0.05%.
+   Last, trtol 15 in place of ngspice's 7: a 0.2 ms run at tt took 2001 time points and 8301
+   iterations against 3034 and 12875 (19.7 s against 35.3 s), and full runs on copies of the CI
+   decks moved offset_uv from 0.0439 to 0.0411 uV (tt) and from 16.5645 to 16.6015 uV (sample 20),
+   gain_vv from 100.02219 to 100.02211 V/V (tt). Also measured and left: the KLU solver (37.4 s
+   against 35.3 s), itl4 20 or 40 (the same points and iterations), one PWL piece a clock edge
+   instead of five (12% fewer points at trtol 7; the five pieces stay, as failure 22's fix for the
+   stop in the middle of an edge), a 2 or 5 us maximum step (4-6% fewer points) and trtol 30 (a
+   further 17% on the 0.2 ms run; not taken, its figures not compared on full runs). The first CI
+   run with these changes (commit 2430922) took 1329 s, and every row held, but trtol 15 stood in
+   the sign-off's options for every bench: the clock bench's dead times then read 3.49-7.10 ns at
+   ph1/ph2 against 3.92-7.51 ns at the default (ff_cold: 3.485 against 3.92 ns), because its
+   crossings are interpolated between coarser points. trtol 15 now stands only in the four long
+   decks (tran, offset, fullscale, powerup), and the clock bench at ff_cold reads 3.92 ns again.
 
 ## Sensitivity of the systematic offset to one-sided coupling
 
@@ -326,35 +363,36 @@ raw x (2D - 1). The accepted duty range is 49.5% to 50.5% high, and the random-o
 | rss | 37 uV, against 50 uV |
 
 The offset bench runs at 49.5% high, so offset_mc carries the term, and its samples show it: the
-sample with raw offset -1437 uV leaves +16.6 uV, one with +796 uV leaves -8.2 uV. CI's run of
-2026-12-23 (commit "Benches robust at clock edges and power-up", extracted core in the whole
-circuit) gives |mean| + 3 sigma = 18.1 uV over 30 samples (mean -0.35 uV, sigma 5.91 uV, samples
--9.7 to +16.6 uV), each settled to within 0.58 uV between its two late windows (offset_settled_mc).
-The 30.4 uV of the first landing, and the 30.9 uV over 29 samples once given here, came from an
-offset bench whose C1 still slewed to Gm2's offset during its windows (failure 16); they are
-withdrawn.
+sample with raw offset -1437 uV leaves +15.8 uV, one with +796 uV leaves -7.8 uV. CI's run of
+2026-12-23 (commit 2430922, extracted core in the whole circuit, the bench started at the chopped
+state as in failure 25) gives |mean| + 3 sigma = 17.1 uV over 30 samples (mean -0.33 uV, sigma
+5.60 uV, samples -9.2 to +15.8 uV), each settled to within 0.47 uV between its two windows
+(offset_settled_mc). The 18.1 uV of the run before (commit f8a7339, the bench preset at the parked
+point and 1.2 ms long) still held a slice of the loop's ringing towards the chopped offset: sample
+20 read 16.6 uV there and settles to 15.7 uV. The 30.4 uV of the first landing, and the 30.9 uV
+over 29 samples once given here, came from an offset bench whose C1 still slewed to Gm2's offset
+during its windows (failure 16); they are withdrawn.
 
 ## Length of each bench
 
 | bench | simulated | runs in a sign-off | wall time of one run (CI, 8 cores shared) |
 |---|---|---|---|
-| tran | 4.5 ms (225 periods: C1 and C2 preset, 1 ms of zero, a 2 mV step, 3.5 ms plateau) | 4 corners | 14-18 min |
-| offset | 1.2 ms (60 periods, C1 and C2 preset at the parked operating point) | 4 corners + 30 mismatch samples at tt | 2.4-4.9 min |
-| fullscale | 6.5 ms (325 periods: power-up, +10 mV to 3.0 ms, 20 mV to 3.5 ms, -10 mV), short steps over 1.2 ms of it | 4 corners | 19.6-27.6 min |
+| tran | 3.8 ms (190 periods: preset, zero over 0.1-0.3 ms, a 2 mV step at 0.3 ms, 3.5 ms plateau) | 4 corners | 6.8-8.5 min |
+| offset | 0.7 ms (35 periods: preset, windows 0.3-0.5 and 0.5-0.7 ms) | 4 corners + 30 mismatch samples at tt | 1.1-2.0 min |
+| fullscale | 4.0 ms (200 periods: preset at +10 mV, 20 mV over 0.5-1.0 ms, -10 mV for 3 ms), short steps over 0.8 ms of it | 4 corners | 8.8-9.5 min |
+| powerup | 3.0 ms (150 periods: power-up at +10 mV), short steps over 0.33 ms of it | 4 corners | 6.0-8.7 min |
 | ac, noise | operating point and small signal | 4 corners each | seconds |
 | bufpm, cmfbpm, gm2pm | operating point and AC | 4 corners each | seconds |
 | clock | 62 us (3 periods) of the phase chain, two copies | 4 corners | about 10 s |
 | preamp, div, gm1, gm1mm, gm2, buf | operating points and AC of one block; gm1mm and gm2 also 30 mismatch samples at tt | 4 corners each | seconds |
 
-`.ci/run` on a clean clone with an empty HOME took 3385 s (2026-12-23, commit f8a7339): 3298 s for
-`signoff run signoff/odelia.toml`, 74 s for odelia_core, the rest building: nearly twice the
-30 minutes that CI should take. The sign-off's runs amount to about 290 core-minutes on 8 cores (4 tran, 34 offset and
-4 fullscale runs make nearly all of it), so even a perfect packing needs about 36 minutes; and
-signoff starts the runs in the order of the rows, the specification's first, so the four fullscale
-runs, the longest, start only after the 34 offset runs (at 26.8 min) and end the run at 54.5 min.
-Not tried yet: a fullscale bench split into a start-up run and an overload run, which would pack
-into the end of the sign-off in about half the time, and offset runs shorter than 1.2 ms, which
-the settled-offset rows would have to show.
+The four long benches run at trtol 15 (failure 25). `.ci/run` on a clean clone with an empty HOME
+took 1329 s (2026-12-23, commit 2430922): 1265 s for `signoff run signoff/odelia.toml`, 52 s for
+odelia_core, the rest building. signoff starts the runs in the order of the rows, the
+specification's first: the tran runs and the first offset samples start at once, the offset runs
+are done at 10.3 min, and the fullscale and powerup runs, placed first among the project's rows,
+start at 11.0-11.8 min and end by 20.5 min. The run before (commit f8a7339, 1.2 ms offset runs,
+4.5 ms tran and 6.5 ms fullscale runs at trtol 7) took 3385 s.
 
 ## Numerical check of the offset's tolerance
 
