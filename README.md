@@ -51,11 +51,7 @@ into build/clk) and the scripts in meas/ read.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone (`signoff run
-signoff/odelia.toml`, 2026-12-23, commit 2430922; its table: build/signoff/odelia/spec/table.md),
-except the clock rows, which come from the run of commit f8a7339: the run of 2430922 took trtol 15
-for every bench, and the clock bench's dead times read up to 0.44 ns short under it, so the clock
-bench and the block benches are back at ngspice's default and only the four long whole-circuit
-benches set trtol 15 (doc/design-notes.md, failure 25).
+signoff/odelia.toml`, 2026-12-23, commit 6bf4739; its table: build/signoff/odelia/spec/table.md).
 The whole circuit is spice/odelia.spice over the **extracted** odelia_inmod and odelia_preamp (Magic,
 capacitance only, fingers merged: build/extracted/merged) and the **schematic** netlists of every
 other cell (build/xschem, with estimated wire loads). Corners: tt (3.3 V, 27 C), ss_hot (3.0 V,
@@ -86,9 +82,9 @@ other cell (build/xschem, with estimated wire loads). Corners: tt (3.3 V, 27 C),
 | startup (project): from vddc (50 us after vdd) to 0.5% of the +10 mV output | <= 3 ms | 1.78 ms | ss_hot | 1.22-1.78 | met |
 | fullscale_settled (project): last two 0.2 ms windows of each plateau agree | <= 0.05 % | 0.019 % | ss_cold | 0.010-0.019 | met |
 | startup_settled (project): the same, the powerup bench's plateau | <= 0.05 % | 0.021 % | ss_hot | 0.0001-0.021 | met |
-| ls_cross_dead (project): dead time, vdd 3.6 V with the corner's vddc | >= 2 ns | 4.52 ns | ff_cold | 4.52-7.87 | met (run of f8a7339) |
-| clock_dead (project): dead time at the switch gates | >= 2 ns | 4.52 ns | ff_cold | 4.52-7.87 | met (run of f8a7339) |
-| nonov_dead_min / max (project): dead time at ph1/ph2 | 3-10 ns | 3.92 / 7.51 ns | ff_cold / ss_cold | 3.92-7.51 | met (run of f8a7339) |
+| ls_cross_dead (project): dead time, vdd 3.6 V with the corner's vddc | >= 2 ns | 4.52 ns | ff_cold | 4.52-7.87 | met |
+| clock_dead (project): dead time at the switch gates | >= 2 ns | 4.52 ns | ff_cold | 4.52-7.87 | met |
+| nonov_dead_min / max (project): dead time at ph1/ph2 | 3-10 ns | 3.92 / 7.51 ns | ff_cold / ss_cold | 3.92-7.51 | met |
 | clock_switching (project): every phase line swings rail to rail | 1 | 1 | all | - | met |
 | offset_settled (project): the offset bench's two windows agree | +-1 uV | 0.011 uV | ff_cold | every corner within 0.012 uV | met |
 | offset_settled_mc (project): the same, every mismatch sample | +-1 uV | -0.47 uV | tt | -0.47 to +0.43 uV | met |
@@ -156,9 +152,9 @@ LVS catches it.
 
 `.ci/run` builds everything from source (netlists, clocks, layout and its extraction), runs
 `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending and
-each configuration's wall time: 1329 s in all on this machine's 8 cores (2026-12-23, commit
-2430922), most of it the transient runs of the whole circuit (doc/design-notes.md, "Length of each
-bench").
+each configuration's wall time: 1329 s in all on this machine's 8 cores with nothing else running
+(2026-12-23, commit 2430922), most of it the transient runs of the whole circuit
+(doc/design-notes.md, "Length of each bench").
 
 The project needs **signoff**, the machine's sign-off command, with ngspice, xschem, tclsh, Magic,
 KLayout (its Python module in `$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. signoff judges

@@ -224,7 +224,9 @@ spice/odelia.spice unless a line says otherwise.
    the sign-off's options for every bench: the clock bench's dead times then read 3.49-7.10 ns at
    ph1/ph2 against 3.92-7.51 ns at the default (ff_cold: 3.485 against 3.92 ns), because its
    crossings are interpolated between coarser points. trtol 15 now stands only in the four long
-   decks (tran, offset, fullscale, powerup), and the clock bench at ff_cold reads 3.92 ns again.
+   decks (tran, offset, fullscale, powerup), and the clock bench reads 3.92-7.51 ns again (CI run
+of commit 6bf4739, which took 1877 s while three other jobs shared the 8 cores; every figure of
+the long benches equal to the run of 2430922).
 
 ## Sensitivity of the systematic offset to one-sided coupling
 
