@@ -6,6 +6,8 @@
 #   make extracted            its extracted netlists, as the whole circuit simulates them
 #   make pictures             doc/odelia_inmod.png and doc/odelia_preamp.png from the built layout
 #   make crossings            block benches at the crossings beyond the locked corners, outside CI
+#   make logic                the clock-phase RTL's Icarus benches: failed checks, unknown outputs
+#   make flow                 the stock OpenROAD flow on the clock-phase RTL: slacks, routing violations
 
 PDK ?= ihp-sg13g2
 export PDK
@@ -24,7 +26,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 EXTRACTED := $(DRAWN:%=build/extracted/merged/%.spice)
 PICTURES := $(DRAWN:%=doc/%.png)
 
-.PHONY: all netlist sim test clean layout extracted pictures crossings
+.PHONY: all netlist sim test clean layout extracted pictures crossings logic flow
 # The main job: the whole circuit at typical (gain, settling, supply current; then the offset).
 all: netlist extracted
 	@echo "tran at tt: gain, settling, supply current (about 7 minutes of one core)"
@@ -77,6 +79,16 @@ test: netlist
 
 clean:
 	rm -rf build
+
+# rtl/odelia_nonov.sv on the kit's cell models with an SDF written there (build/logic): checks
+# over 150 periods at 50 kHz and the duty limits, and a power-up test
+logic:
+	tclsh benches/logic/run.tcl build/logic
+
+# the kit's stock OpenROAD flow (FLOW_HOME) through detailed routing in build/flow, about a minute
+# on two threads
+flow:
+	tclsh flow/run.tcl
 
 # Each block's shortest bench, the loop-gain benches and the closed loop's AC at the crossings of
 # benches/crossings.toml, outside CI: a copy of the sign-off configuration with those corners added,
