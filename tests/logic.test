@@ -41,8 +41,6 @@ module sg13g2_inv_16 (Y, A);
 endmodule
 }]
 
-testConstraint kit [expr {[info exists env(PDK_ROOT)] && [file exists [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog sg13g2_stdcell.v]]}]
-
 # --- cell_models ---------------------------------------------------------------------------
 test models-one {the named module alone, with the timescale in force above it} -body {
     set text [logic::cell_models $models sg13g2_inv_1]
@@ -55,7 +53,7 @@ test models-prefix {inv_1 does not take inv_16} -body {
 test models-missing {a cell the file lacks fails} -body {
     logic::cell_models $models {sg13g2_inv_1 sg13g2_nor2_1}
 } -returnCodes error -match glob -result {no module sg13g2_nor2_1 *}
-test models-kit {the kit's three cells, each once, none with an ifnone path} -constraints kit -body {
+test models-kit {the kit's three cells, each once, none with an ifnone path} -body {
     set text [logic::cell_models [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog sg13g2_stdcell.v] $logic::cells]
     list [regexp -all {\nmodule } "\n$text"] [regexp -all {ifnone} $text]
 } -result {3 0}
