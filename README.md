@@ -55,7 +55,8 @@ signoff/odelia.toml`, 2026-12-23, commit 2430922; its table: build/signoff/odeli
 except the clock rows, which come from the run of commit f8a7339: the run of 2430922 took trtol 15
 for every bench, and the clock bench's dead times read up to 0.44 ns short under it, so the clock
 bench and the block benches are back at ngspice's default and only the four long whole-circuit
-benches set trtol 15 (doc/design-notes.md, failure 25).
+benches set trtol 15 (doc/design-notes.md, failure 25), and the logic and flow rows, which come
+from runs of commit d1186fc outside CI (see below the table).
 The whole circuit is spice/odelia.spice over the **extracted** odelia_inmod and odelia_preamp (Magic,
 capacitance only, fingers merged: build/extracted/merged) and the **schematic** netlists of every
 other cell (build/xschem, with estimated wire loads). Corners: tt (3.3 V, 27 C), ss_hot (3.0 V,
@@ -80,7 +81,11 @@ other cell (build/xschem, with estimated wire loads). Corners: tt (3.3 V, 27 C),
 | ripple (stretch): chopper ripple at the output, peak | <= 1 mV | 0.0017 mV | ss_hot | 0.0010-0.0017 | met |
 | nonlin (stretch): +-10 mV, from the model | <= 0.05 % | - | - | - | no model yet |
 | model_gain: model against transistors | +-0.2 % | - | - | - | no model yet (signoff/pending) |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_drc | 0 / >= 0 | - | - | - | no RTL or flow yet (signoff/pending) |
+| logic_bench: the RTL's Icarus bench, failed checks | 0 | 0 | - | - | met (run of d1186fc) |
+| logic_reset: outputs unknown after power-up and with clk held | 0 | 0 | - | - | met (run of d1186fc) |
+| flow_setup: worst setup slack, stock OpenROAD flow, slow and fast, 5% derate | >= 0 ns | 0.628 ns | slow | 0.628 (slow), 1.591 (fast) | met (run of d1186fc) |
+| flow_hold: worst hold slack, the same | >= 0 ns | 0.284 ns | fast | 0.711 (slow), 0.284 (fast) | met (run of d1186fc) |
+| flow_drc: routing violations after detailed routing | 0 | 0 | - | - | met (run of d1186fc) |
 | fullscale_gain (project): (out at +10 mV - out at -10 mV) / 20 mV | 99.7-100.3 V/V | 100.026 V/V | ss_cold | 100.020-100.026 | met |
 | overload_recovery (project): 20 mV held 0.5 ms, to 0.5% of the -10 mV output | <= 3 ms | 1.92 ms | ss_cold | 1.22-1.92 | met |
 | startup (project): from vddc (50 us after vdd) to 0.5% of the +10 mV output | <= 3 ms | 1.78 ms | ss_hot | 1.22-1.78 | met |
@@ -104,8 +109,10 @@ that gate nothing) print over the corners: preamp A 14.79-18.11 V/V and gm/ID 18
 the plan's 15-18 and 20 at ss_hot and ss_cold (listed in signoff/pending); Gm1's a1 3.9e5-4.4e5
 against 3e4 and its chopped offset 11.7 uV (|mean| + 3 sigma, 30 samples, against 300 uV); Gm2
 80.5-99.8 nS with 6.5 mV of offset a side (3 sigma); buffer GBW 149-258 kHz against 100 kHz;
-divider ratio 100.00. Parts not built yet (the model, the clock-phase RTL and its flow, their
-planted faults, the datasheet) are listed in signoff/pending.
+divider ratio 100.00. Parts not built yet (the model, its planted fault, the datasheet) are listed
+in signoff/pending. The logic and flow rows come from `signoff sim signoff/odelia.toml logic` and
+`... flow` at commit d1186fc (2026-12-23, outside CI); their benches have no analog corner and run
+once, under tt.
 
 ## Drawn core
 
@@ -143,6 +150,43 @@ areas, which Magic assigns per net and not per device type (doc/design-notes.md)
 fault_layout (tests/faults/crossed_phases.patch) crosses one switch's phase pair in the script, and
 LVS catches it.
 
+## Clock-phase logic
+
+rtl/odelia_nonov.sv is the cell odelia_nonov as synthesisable SystemVerilog, gate for gate and with
+the schematic's instance names: an inv_1, two nor2_1 and, in each feedback path, two
+dlygate4sd3_1. A phase rises only after the other phase has fallen and passed through its delay.
+The rc between each pair of delay cells has no digital counterpart; the RTL leaves a plain net.
+
+| port | direction | what |
+|---|---|---|
+| clk | in | 50 kHz clock at vddc swing, duty 49.5-50.5% high; held high it parks the block in ph1 |
+| ph1 | out | high while clk is high, from a dead time after clk rises until clk falls |
+| ph2 | out | high while clk is low, from a dead time after clk falls until clk rises |
+
+The supplies (vddc, vss) are implicit. **Logic bench** (`make logic`, benches/logic/): Icarus runs
+the RTL on the kit's own models of the three cells with an SDF of delays near the typical Liberty
+and 3 ns for each rc, the least dead time of the specification. nonov_tb clocks 50 periods at each
+of 50%, 49.5% and 50.5% high, then holds clk high and low for 1 ms each, and checks at every phase
+edge that the phases never overlap and are never unknown, and in every half period that each
+phase changed once, follows clk, and waited at least the 3 ns (at most 10 ns) after the other fell:
+2108 checks, failures = 0, dead time 3.91 ns on both edges. nonov_reset_tb powers up three copies,
+with clk low, high and unknown for the first 50 ns, and samples the outputs after 100 ns and after
+1 ms with clk held at each level: unknowns = 0 of 24 samples. fault_logic
+(tests/faults/ph2_skips_delay.patch) lets ph2's gate read ph1 instead of its delayed copy; the
+bench then counts 150 failures, one dead time of 0.15 ns at each falling edge (`signoff run
+signoff/odelia.toml --only faults`, d1186fc).
+
+**Flow** (`make flow`, flow/): the kit's stock OpenROAD flow scripts ($FLOW_HOME, platform
+ihp-sg13g2) take the RTL through detailed routing in build/flow, with CORNERS = slow fast
+(1.08 V 125 C, 1.32 V -40 C) and a 5% derate; flow/report.tcl then times the routed block on
+OpenRCX parasitics. flow/odelia_nonov.sdc times clk as data against a virtual clock, cuts the
+latch's loop at xn1/B, lets the phase that turns off follow clk within 2 ns, and holds each
+dead-time path, from a delay cell's input to the pin where it releases the other gate, within
+3-9.5 ns. The flow's hold repair builds the missing rc from 24 more dlygate4sd3_1 (34 cells,
+499 um2): dead time at the pins 3.28-3.71 ns at the fast corner and 7.61-8.87 ns at the slow one.
+setup_ns = 0.628 (slow), hold_ns = 0.284 (fast), violations = 0; the flow and its report took 68 s
+on two threads (d1186fc, niced beside a CI run).
+
 ## Commands
 
     make            # netlists and the extracted core, then the whole circuit at typical: gain,
@@ -153,6 +197,8 @@ LVS catches it.
     make extracted  # Magic's extraction of the drawn core, fingers merged, for the whole circuit
     make pictures   # doc/odelia_inmod.png and doc/odelia_preamp.png from the built layout
     make crossings  # block and loop-gain benches at the crossings beyond the corners, outside CI
+    make logic      # the clock-phase RTL's Icarus benches: failures, unknowns (seconds)
+    make flow       # the stock OpenROAD flow on the clock-phase RTL: slacks, violations (about a minute)
 
 `.ci/run` builds everything from source (netlists, clocks, layout and its extraction), runs
 `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending and
@@ -161,7 +207,9 @@ each configuration's wall time: 1329 s in all on this machine's 8 cores (2026-12
 bench").
 
 The project needs **signoff**, the machine's sign-off command, with ngspice, xschem, tclsh, Magic,
-KLayout (its Python module in `$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. signoff judges
+KLayout (its Python module in `$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`; the logic
+bench needs Icarus Verilog 13 (iverilog, vvp), and the flow bench Yosys, OpenROAD and the
+OpenROAD flow scripts under `$FLOW_HOME`. signoff judges
 every row of the specification (signoff/odelia.limits.toml, a locked copy) on the benches in
 signoff/odelia.toml. Its last line is the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN
 means that every item that failed is listed, with its reason, in signoff/pending.
@@ -172,10 +220,12 @@ means that every item that failed is listed, with its reason, in signoff/pending
 |---|---|
 | xschem/ | the leaf cells, one xschem schematic and symbol each, sizes with their reasons beside the devices |
 | spice/odelia.spice | the hand-written top level and the estimated wire loads between blocks |
-| benches/ | whole-circuit ngspice decks (tran, offset, fullscale, powerup, ac, noise, loop-gain benches); preset.inc, the start at the chopped loop's state; timing.tcl, each transient bench's timing; clock_pwl.tcl writes each bench's timing, clock and sources into build/clk; benches/blocks/ the block benches; crossings.toml the corners of `make crossings` |
+| benches/ | whole-circuit ngspice decks (tran, offset, fullscale, powerup, ac, noise, loop-gain benches); preset.inc, the start at the chopped loop's state; timing.tcl, each transient bench's timing; clock_pwl.tcl writes each bench's timing, clock and sources into build/clk; benches/blocks/ the block benches; benches/logic/ the Icarus benches of the clock-phase RTL and run.tcl; crossings.toml the corners of `make crossings` |
 | meas/ | Tcl measurement: whole-period means, settling, limit cycle, ripple, full scale, power-up, noise composition |
 | layout/ | core.tcl (the Magic script of the drawn core), extblock.py (EXTBlock over the rppd), merge_fingers.tcl (parallel fingers of the extraction merged), png.py (the pictures) |
-| tests/ | tcltest cases of meas/ and layout/merge_fingers.tcl (`tclsh tests/all.tcl`), inputs in tests/cases/, listed misses in misses.txt; tests/faults/ the planted faults |
+| rtl/ | odelia_nonov.sv, the clock-phase logic |
+| flow/ | run.tcl (the stock OpenROAD flow and its figures), config.mk, odelia_nonov.sdc, report.tcl (timing of the routed block), the flow's hooks |
+| tests/ | tcltest cases of meas/, layout/merge_fingers.tcl, benches/logic/run.tcl and flow/run.tcl (`tclsh tests/all.tcl`), inputs in tests/cases/, listed misses in misses.txt; tests/faults/ the planted faults |
 | signoff/ | odelia.toml (the sign-off configuration), odelia.limits.toml (locked), odelia_core.toml (the drawn core, kind analog), pending |
 | doc/ | design-notes.md (failures with causes and fixes, recorded attempts, simulation cost), design_review.rst (the review table), the pictures of the drawn cells |
 

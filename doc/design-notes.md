@@ -1,9 +1,9 @@
 # ODELIA design notes
 
-Design failures met while building the circuit and its drawn core, each with its cause and fix,
-the recorded attempts at missed figures, and the measured cost of simulating it. Every figure here
-names the run that made it; all come from the schematic netlists (build/xschem) under
-spice/odelia.spice unless a line says otherwise.
+Design failures met while building the circuit, its drawn core and its clock-phase logic, each
+with its cause and fix, the recorded attempts at missed figures, and the measured cost of
+simulating it. Every figure here names the run that made it; all come from the schematic netlists
+(build/xschem) under spice/odelia.spice unless a line says otherwise.
 
 ## Failures, causes and fixes
 
@@ -225,6 +225,60 @@ spice/odelia.spice unless a line says otherwise.
    ph1/ph2 against 3.92-7.51 ns at the default (ff_cold: 3.485 against 3.92 ns), because its
    crossings are interpolated between coarser points. trtol 15 now stands only in the four long
    decks (tran, offset, fullscale, powerup), and the clock bench at ff_cold reads 3.92 ns again.
+
+26. **The kit's cell models did not compile with path delays.** Icarus 13 with -gspecify stops at
+   "sorry: ifnone with an edge-sensitive path is not supported" in other cells of the kit's model
+   file, so the logic bench could not read the file whole and annotate an SDF. Fix:
+   benches/logic/run.tcl takes the modules of the three cells that the RTL uses (inv_1, nor2_1,
+   dlygate4sd3_1, none with such a path) out of the kit's file into the run's folder.
+27. **The logic bench counted 602 unknown phases that were 0 or 1.** Icarus 13 returns 1 for
+   $isunknown of a concatenation of wires ({ph1, ph2}) whatever their values; single bits read
+   right. Fix: the bench tests each phase alone. The runner also fails on any SDF error or warning
+   of vvp, since an instance the SDF misses only shortens a delay (3.53 instead of 3.91 ns of dead
+   time in a trial) and would still pass.
+28. **The stock flow took out two of the four delay cells.** Global placement's remove_buffers
+   removed 2 buffers in a run without protection (placement of the RTL alone): to the resizer a
+   dlygate is a buffer. Fix: flow/keep.tcl makes the four dont_touch. Set before the power grid,
+   it left them out of the grid's global_connect (ODB-0383, their supply pins unconnected), so it
+   is set after the grid; set through CTS, the hold repair stopped (RSZ-3009, insert_buffer failed
+   on drvr_pin xn2/Y, where its only load on the path was a dont_touch cell), so flow/unkeep.tcl
+   lifts it before CTS. flow/report.tcl fails if any of the four is missing or changed in the
+   routed block.
+29. **The power grid failed on the smallest core.** The cells fit a 45 um core, where the stock
+   grid's TopMetal1 straps (pitch 75.6 um, offset 13.6 um) stop it (PDN-0185). Fix: an 85 um core
+   in a 120 um die.
+30. **The routed block had no setup path at all.** The first constraints started the dead-time
+   paths at the nor2 outputs; an internal startpoint ends every path that passes it, so no path
+   from clk reached a port, and the worst setup slack read 1e39 (no constrained path). Fix: the
+   dead-time paths start at the inputs of the first delay cells, on their own branch, and
+   flow/report.tcl fails where a corner has no constrained path or a dead-time path is missing.
+31. **The loop was cut twice.** OpenSTA breaks a combinational loop by itself while it levels the
+   graph and does not count set_disable_timing there: with the cut declared at xn2/B, it also cut
+   xn1 B to Y, and the rising-edge dead-time path was gone (standalone OpenSTA on a netlist of the
+   same gates). Fix: the SDC cuts at xn1/B, the arc that its loop breaking takes in this netlist and
+   where the rising-edge path ends anyway; flow/report.tcl fails if any other arc is disabled.
+
+## Clock-phase logic in the stock flow
+
+Figures of `tclsh flow/run.tcl` (commit d1186fc), the routed block on OpenRCX parasitics:
+
+| corner | dead time at the pins, rising / falling edge | worst setup slack | worst hold slack |
+|---|---|---|---|
+| slow (1.08 V, 125 C) | 7.61-8.86 / 7.63-8.87 ns | 0.628 ns | 0.711 ns |
+| fast (1.32 V, -40 C) | 3.28-3.71 / 3.29-3.71 ns | 1.591 ns | 0.284 ns |
+
+Without the rc, the 3 ns come from 24 dlygate4sd3_1 that the hold repair adds, 12 a path, 7 of
+them between the two delay cells, where the drawn cell has its rc; the block has 34 cells in
+499 um2, and detailed routing ends with no violation. The gates' spread between the corners (a
+factor of about 2.3) leaves 0.63 ns of the 9.5 ns at the slow corner; the drawn cell, whose dead
+time the rc sets, spans 3.9-7.5 ns over the analog corners (clock bench). The flow and its report
+take about a minute on two threads (58-70 s over four runs, niced beside a CI run).
+
+The SDC bounds the dead time itself, as a path from the first delay cell to the released gate,
+and the lag of the phase that turns off separately (2 ns from clk), because a dead time counted
+from clk does not fit both corners: its minimum would be 3 ns plus that lag, and the gates'
+delays span a factor of about 2.35 between the fast and the slow Liberty (2.6 with the derate),
+so any lag over 0.65 ns at the fast corner would push the slow corner past 9.5 ns.
 
 ## Sensitivity of the systematic offset to one-sided coupling
 
