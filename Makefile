@@ -6,6 +6,7 @@
 #   make extracted            its extracted netlists, as the whole circuit simulates them
 #   make pictures             doc/odelia_inmod.png and doc/odelia_preamp.png from the built layout
 #   make crossings            block benches at the crossings beyond the locked corners, outside CI
+#   make plots RUN=DIR        the datasheet's plots in doc/ from a sign-off run's folder, outside CI
 
 PDK ?= ihp-sg13g2
 export PDK
@@ -24,7 +25,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 EXTRACTED := $(DRAWN:%=build/extracted/merged/%.spice)
 PICTURES := $(DRAWN:%=doc/%.png)
 
-.PHONY: all netlist sim test clean layout extracted pictures crossings
+.PHONY: all netlist sim test clean layout extracted pictures crossings plots
 # The main job: the whole circuit at typical (gain, settling, supply current; then the offset).
 all: netlist extracted
 	@echo "tran at tt: gain, settling, supply current (about 7 minutes of one core)"
@@ -94,3 +95,18 @@ crossings: netlist
 	    | tee -a build/crossings/runs.log; done; done
 	@grep -E '^row .*, missed' build/crossings/runs.log || true
 	@! grep -q -E 'exit code|[Ee]rror' build/crossings/runs.log
+
+# the datasheet's plots from one run of signoff/odelia.toml, drawn only from what prep.tcl copies
+# into build/plots; a missing table stops it
+RUN ?= build/signoff/odelia
+PLOTS := noise step offset overload
+plots:
+	@command -v gnuplot >/dev/null || { root=$$(test "$$(id -u)" = 0 || echo sudo); \
+	  $$root apt-get update -qq && DEBIAN_FRONTEND=noninteractive \
+	  $$root apt-get install -y -qq --no-install-recommends gnuplot-nox; }
+	tclsh doc/plots/prep.tcl $(RUN) build/plots
+	@for p in $(PLOTS); do rm -f doc/$$p.png; \
+	  gnuplot -e "dir='build/plots'; out='doc/$$p.png'" doc/plots/$$p.gp 2>build/plots/$$p.log \
+	    || { cat build/plots/$$p.log; rm -f doc/$$p.png; exit 1; }; \
+	  if grep -q -i -E 'warning|skipping' build/plots/$$p.log; then cat build/plots/$$p.log; rm -f doc/$$p.png; exit 1; fi; \
+	  test -s doc/$$p.png || { echo "no doc/$$p.png"; exit 1; }; echo "doc/$$p.png"; done

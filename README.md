@@ -7,7 +7,8 @@ at 3.0-3.6 V and 0-70 C. A two-port preamplifier feeds a second-order Gm-C loop,
 first integrator only; the feedback trades input and feedback ports every phase, so the gain error
 that the source resistance and the port capacitance make under plain chopping cancels. The gain is
 set by equal rppd units, the integrators use cap_cmim, and the non-overlapping clock phases come
-from a few sg13g2 standard cells inside the transistor netlist.
+from a few sg13g2 standard cells inside the transistor netlist. Its reference manual, with the
+interface, every row of the specification and the curves, is [doc/datasheet.md](doc/datasheet.md).
 
 ```
  inp -50k-+---------+ ap,an +--------+ pop,pon +-----------+ c1p,c1n +----------+ c2p,c2n +-----+ outp,outn
@@ -105,7 +106,7 @@ the plan's 15-18 and 20 at ss_hot and ss_cold (listed in signoff/pending); Gm1's
 against 3e4 and its chopped offset 11.7 uV (|mean| + 3 sigma, 30 samples, against 300 uV); Gm2
 80.5-99.8 nS with 6.5 mV of offset a side (3 sigma); buffer GBW 149-258 kHz against 100 kHz;
 divider ratio 100.00. Parts not built yet (the model, the clock-phase RTL and its flow, their
-planted faults, the datasheet) are listed in signoff/pending.
+planted faults) are listed in signoff/pending.
 
 ## Drawn core
 
@@ -153,6 +154,10 @@ LVS catches it.
     make extracted  # Magic's extraction of the drawn core, fingers merged, for the whole circuit
     make pictures   # doc/odelia_inmod.png and doc/odelia_preamp.png from the built layout
     make crossings  # block and loop-gain benches at the crossings beyond the corners, outside CI
+    make plots RUN=build/signoff/odelia  # the datasheet's plots in doc/ from a sign-off run's tables
+
+`make plots` draws the datasheet's plots outside CI with the gnuplot scripts in doc/plots/ from the
+tables of the run folder RUN, and installs Debian's gnuplot-nox first if gnuplot is missing.
 
 `.ci/run` builds everything from source (netlists, clocks, layout and its extraction), runs
 `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending and
@@ -175,9 +180,9 @@ means that every item that failed is listed, with its reason, in signoff/pending
 | benches/ | whole-circuit ngspice decks (tran, offset, fullscale, powerup, ac, noise, loop-gain benches); preset.inc, the start at the chopped loop's state; timing.tcl, each transient bench's timing; clock_pwl.tcl writes each bench's timing, clock and sources into build/clk; benches/blocks/ the block benches; crossings.toml the corners of `make crossings` |
 | meas/ | Tcl measurement: whole-period means, settling, limit cycle, ripple, full scale, power-up, noise composition |
 | layout/ | core.tcl (the Magic script of the drawn core), extblock.py (EXTBlock over the rppd), merge_fingers.tcl (parallel fingers of the extraction merged), png.py (the pictures) |
-| tests/ | tcltest cases of meas/ and layout/merge_fingers.tcl (`tclsh tests/all.tcl`), inputs in tests/cases/, listed misses in misses.txt; tests/faults/ the planted faults |
+| tests/ | tcltest cases of meas/, layout/merge_fingers.tcl and doc/plots/prep.tcl (`tclsh tests/all.tcl`), inputs in tests/cases/, listed misses in misses.txt; tests/faults/ the planted faults |
 | signoff/ | odelia.toml (the sign-off configuration), odelia.limits.toml (locked), odelia_core.toml (the drawn core, kind analog), pending |
-| doc/ | design-notes.md (failures with causes and fixes, recorded attempts, simulation cost), design_review.rst (the review table), the pictures of the drawn cells |
+| doc/ | datasheet.md (the reference manual), design-notes.md (failures with causes and fixes, recorded attempts, simulation cost), design_review.rst (the review table), plots/ (the scripts of `make plots`), the plots and the pictures of the drawn cells |
 
 The reference for the loop, the noise budget, port swapping and the blocks is "Design of a CMOS
 instrumentation amplifier with programmable power consumption and noise" (M. Bertini, master's
