@@ -1,10 +1,9 @@
 # tables for doc/plots/*.gp from one sign-off run: tclsh doc/plots/prep.tcl RUN OUT (OUT is emptied)
-set here [file dirname [file normalize [info script]]]
-set root [file dirname [file dirname $here]]
-source [file join $root meas odelia_meas.tcl]
-source [file join $root benches timing.tcl]
-
-namespace eval plots {}
+namespace eval plots {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
+source [file join $plots::root meas odelia_meas.tcl]
+source [file join $plots::root benches timing.tcl]
 
 # the corners of the locked specification, in its order
 proc plots::corners {limits} {
@@ -139,7 +138,7 @@ proc plots::offset {run count bin out} {
 }
 
 proc plots::main {run out} {
-    global root
+    variable root
     if {![file isdirectory [file join $run spec]]} { error "$run is not a sign-off run: no spec/ in it" }
     set limits [file join $root signoff odelia.limits.toml]
     set corners [corners $limits]
