@@ -259,8 +259,8 @@ corner in the key. Whole circuit, noise bench. ngspice has no periodic noise ana
 an estimate from .noise with the modulators parked in p1. meas/noise.tcl composes it as chopping
 would. The chopped front end (inmod, preamplifier, Gm1, divider, fbmod and their bias) counts with
 its density at 50 kHz, and the back end (Gm2, the buffers, their bias and Gm1's cascodes) counts
-whole at each frequency, both divided by the closed-loop gain there.
-The source's own noise is excluded. The density at 1 kHz is 39.4-59.4 nV/rtHz, and the integral
+whole at each frequency, both divided by the closed-loop gain there. The source's own noise is
+excluded. The density at 1 kHz is 39.4-59.4 nV/rtHz, and the integral
 1.24-1.34 uV rms. The rise towards the corner comes from the back end, whose noise at the input
 grows with frequency as the first integrator's gain falls.
 
@@ -285,16 +285,16 @@ the +-50 uV limit of offset_mc. The mean is -0.33 uV and the sigma 5.60 uV.
 ![overload and recovery, period-averaged output](overload.png)
 
 The fullscale bench at each corner, as period means of v(outp, outn). The input is +10 mV from the
-chopped loop's state, 20 mV over 0.5-1.0 ms (shaded) and -10 mV after. Whole circuit. The key gives each
-corner's recovery time, from the release to the 0.5 % band about the -10 mV output, which the
-lower half shows. The gain between the two plateaus is the fullscale_gain row.
+chopped loop's state, 20 mV over 0.5-1.0 ms (shaded) and -10 mV after. Whole circuit. The key
+gives each corner's recovery time, from the release to the 0.5 % band about the -10 mV output,
+which the lower half shows. The gain between the two plateaus is the fullscale_gain row.
 
 ### Gain over the input range
 
 This place holds the gain over the +-10 mV input range from the real-number model, with the
 transistor figures as spot checks, which are the gain row at 2 mV and the fullscale_gain row at
-+-10 mV. The model and its bench are not built yet. The bench is to leave its table in its run folder, and the
-plot is to be added to `make plots` from that table.
++-10 mV. The model and its bench are not built yet. The bench is to leave its table in its run
+folder, and the plot is to be added to `make plots` from that table.
 
 ### Drawn core
 
@@ -302,8 +302,9 @@ plot is to be added to `make plots` from that table.
 
 odelia_inmod, drawn by layout/core.tcl. The eight pass gates stand in eight columns mirrored about
 the differential axis, in the order S6 S2 S7 S3 | S4 S8 S1 S5, so that ap, an, bp, bn, inp and inn
-each stay on one side and map onto their partners. The extracted wiring couples each phase line
-to ap and to an, and to bp and to bn, equally to within 0.0001 fF.
+each stay on one side and map onto their partners. In the extraction of the CI run the wiring
+couples each phase line to ap and to an, and to bp and to bn, equally to within 0.0001 fF
+(0.71-0.77 fF each).
 
 ![odelia_preamp](odelia_preamp.png)
 
@@ -312,4 +313,5 @@ A1 B1 A2 B2 over B2 A2 B1 A1, so that all four devices share one centroid, with 
 ends. The tails alternate about the bias diode, and the sixteen load units lie side by side in
 the order P N N P between two dummy units.
 
-Both pictures are made by `make pictures` from the built layout.
+Both pictures were made by `make pictures` from a layout built by layout/core.tcl, outside the CI
+run.
