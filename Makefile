@@ -1,6 +1,7 @@
 # ODELIA: build the netlists from the xschem schematics, run the benches, run the tests.
 #   make                      the whole circuit at typical: gain, offset and supply current
 #   make sim BENCH=tran CORNER=tt   one bench at one corner (signoff sim)
+#   make model CORNER=tt      the real-number model against the transistors at one corner
 #   make test                 netlists and the tcltest suite, as CI runs them before sign-off
 #   make layout               the drawn core (odelia_inmod, odelia_preamp) into build/layout
 #   make extracted            its extracted netlists, as the whole circuit simulates them
@@ -24,7 +25,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 EXTRACTED := $(DRAWN:%=build/extracted/merged/%.spice)
 PICTURES := $(DRAWN:%=doc/%.png)
 
-.PHONY: all netlist sim test clean layout extracted pictures crossings
+.PHONY: all netlist sim model test clean layout extracted pictures crossings
 # The main job: the whole circuit at typical (gain, settling, supply current; then the offset).
 all: netlist extracted
 	@echo "tran at tt: gain, settling, supply current (about 7 minutes of one core)"
@@ -32,7 +33,8 @@ all: netlist extracted
 	@echo "offset at tt, no mismatch (about 2 minutes)"
 	signoff sim signoff/odelia.toml offset --corner tt --samples 0
 
-CLOCKS := build/clk/tran.inc build/clk/offset.inc build/clk/fullscale.inc build/clk/powerup.inc
+CLOCKS := build/clk/tran.inc build/clk/offset.inc build/clk/fullscale.inc build/clk/powerup.inc \
+          build/clk/model.inc
 
 netlist: $(NETLISTS) $(CLOCKS)
 
@@ -71,7 +73,13 @@ doc/%.png: build/layout/%.gds layout/png.py
 sim: netlist
 	signoff sim signoff/odelia.toml $(BENCH) --corner $(CORNER)
 
-# What CI runs before sign-off: every netlist from its schematic, then the tcltest suite of meas/.
+# The model bench at one corner: the block benches for the model's parameters, the model in Icarus
+# (model/odelia.sv), and a short run of the whole circuit on transistors (about 3 minutes).
+model: netlist extracted
+	signoff sim signoff/odelia.toml model --corner $(CORNER)
+
+# What CI runs before sign-off: every netlist from its schematic, then the tcltest suite of meas/
+# and of the model's equations (tests/model.test compiles the model with Icarus).
 test: netlist
 	tclsh tests/all.tcl
 

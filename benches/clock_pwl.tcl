@@ -126,7 +126,7 @@ if {$argc != 1} { puts stderr "usage: tclsh benches/clock_pwl.tcl OUTDIR"; exit 
 set out [lindex $argv 0]
 file mkdir $out
 
-foreach name {tran offset fullscale} {
+foreach name {tran offset fullscale model} {
     set fh [open_include $out $name "the $name bench's timing and clock"]
     write_clock $fh [timing::get $name tend] [timing::get $name thigh] [timing::get $name tstart]
     if {$name eq "fullscale"} {

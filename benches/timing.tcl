@@ -21,6 +21,10 @@ namespace eval timing {
     # 3 ms, the ringing of the slowest corner's recovery
     dict set bench fullscale {thigh 10.0e-6 tstart 5.0e-6 tover 0.5e-3 trelease 1.0e-3 tend 4.0e-3}
 
+    # model: the model bench's transistor check at one DC input from the preset; the output's mean
+    # over tw2-tend, and its move from the window tw1-tw2 before
+    dict set bench model {thigh 10.0e-6 tstart 5.0e-6 tw1 0.1e-3 tw2 0.2e-3 tend 0.3e-3}
+
     # powerup: vdd, ibias and vcm rise over 0-10 us, vddc over tvddc-tvddc_full; the clock follows
     # vddc; +10 mV throughout
     dict set bench powerup {thigh 10.0e-6 tstart 0 tvddc 62e-6 tvddc_full 67e-6 tend 3.0e-3}
