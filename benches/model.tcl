@@ -123,7 +123,7 @@ if {[catch {
     set fig [dict create]
     foreach {bench names} {
         preamp {pre_a pre_b}
-        gm1    {gm1_us gm1_rout_gohm gm1_swing_v}
+        gm1    {gm1_us gm1_swing_v}
         gm2    {gm2_gm_ns gm2_rout_gohm gm2_out_lo_v gm2_out_hi_v}
         div    {div_beta}
         buf    {buf_gbw_khz buf_out_lo_v buf_out_hi_v}
@@ -148,8 +148,8 @@ if {[catch {
         a_a       [dict get $fig pre_a] \
         a_b       [dict get $fig pre_b] \
         gm1       [expr {[dict get $fig gm1_us] * 1e-6}] \
-        rout1     [expr {[dict get $fig gm1_rout_gohm] * 1e9}] \
-        rout1_fs  [expr {[dict get $fig gm1_rout_gohm] * 1e9 * [dict get $fig model_rout1_fs_gohm] / [dict get $fig model_rout1_gohm]}] \
+        rout1     [expr {[dict get $fig model_rout1_gohm] * 1e9}] \
+        rout1_fs  [expr {[dict get $fig model_rout1_fs_gohm] * 1e9}] \
         v1_fs     [dict get $fig model_v1_fs_v] \
         c1        [expr {[dict get $fig model_c1_pf] * 1e-12}] \
         v1_range  [dict get $fig gm1_swing_v] \
@@ -164,11 +164,10 @@ if {[catch {
     set params_file [file join $dir odelia_params.txt]
     odelia_model::write_params $params_file $p [list \
         "ODELIA model parameters at $corner (vdd $vdd V, $::env(SIGNOFF_TEMP) C), written by benches/model.tcl" \
-        "from the block benches at this corner: preamp.sp (a_a, a_b), gm1.sp (gm1, rout1, v1_range)," \
-        "gm2.sp (gm2, rout2, v2_bottom, v2_top), div.sp (beta), buf.sp (gbw, vo_bottom, vo_top)," \
-        "model.sp (c1, c2, c_in_a, c_in_b, r_tap, v1_fs; rout1_fs is rout1 times model.sp's ratio of" \
-        "Gm1's output resistance at v1_fs to that at vcm); from benches/tran.sp (rs, c_pin with the" \
-        "pin's wire) and spice/odelia.spice (c_tap, the taps' wires). SI units."]
+        "from the block benches at this corner: preamp.sp (a_a, a_b), gm1.sp (gm1, v1_range), gm2.sp" \
+        "(gm2, rout2, v2_bottom, v2_top), div.sp (beta), buf.sp (gbw, vo_bottom, vo_top), model.sp" \
+        "(c1, c2, c_in_a, c_in_b, r_tap, rout1, rout1_fs, v1_fs); from benches/tran.sp (rs, c_pin with" \
+        "the pin's wire) and spice/odelia.spice (c_tap, the taps' wires). SI units."]
     set p [odelia_model::read_params $params_file]
 
     # ---- the model: the tran bench's stimulus, port swapping and classic chopping

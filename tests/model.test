@@ -16,9 +16,9 @@ proc rel {a b tol} { expr {abs($a / $b - 1) <= $tol} }
 
 # Block figures at tt, from the model bench's run at tt (`signoff sim signoff/odelia.toml model
 # --corner tt`, extracted odelia_inmod and odelia_preamp, schematic elsewhere): A = pre_a of
-# benches/blocks/preamp.sp, Gm1 = gm1_us and Rout1 = gm1_rout_gohm of gm1.sp, Gm2 = gm2_gm_ns of
-# gm2.sp, beta = div_beta of div.sp, C1 and C2 = model_c1_pf and model_c2_pf of model.sp.
-set tt {a 15.4752 gm1 0.569115e-6 rout1 382.439e9 c1 40.0526e-12 gm2 89.482e-9 c2 20.0298e-12 beta 0.01}
+# benches/blocks/preamp.sp, Gm1 = gm1_us of gm1.sp, Gm2 = gm2_gm_ns of gm2.sp, beta = div_beta of
+# div.sp, Rout1, C1 and C2 = model_rout1_gohm, model_c1_pf and model_c2_pf of model.sp.
+set tt {a 15.4752 gm1 0.569133e-6 rout1 387.291e9 c1 40.0526e-12 gm2 89.482e-9 c2 20.0298e-12 beta 0.01}
 # the ac bench's -3 dB corner at tt in the CI run of commit 2430922 (whole circuit, modulators parked)
 set ac_f3db 1009.57
 
@@ -44,13 +44,13 @@ test loop-f3db-q1 {at Q = 1 the corner is 1.2720 w0/(2 pi)} -body {
 } -result 1
 test loop-tt-q {the block figures at tt give Q = 0.7016, within the plan's 0.66-0.77} -body {
     lassign [tt_uy] u y
-    near [odelia_model::q [tt beta] $u $y] 0.70157 1e-4
+    near [odelia_model::q [tt beta] $u $y] 0.70158 1e-4
 } -result 1
 test loop-tt-f3db {f3dB at tt, exact and as sqrt(2) beta A Gm1 / (pi C1), within 3% of the ac bench's 1.00957 kHz} -body {
     lassign [tt_uy] u y
     set f3 [odelia_model::f3db [odelia_model::w0 [tt beta] $u $y] [odelia_model::q [tt beta] $u $y]]
     set fb [odelia_model::f3db_butterworth [tt beta] [tt a] [tt gm1] [tt c1]]
-    list [near $f3 989.79 0.01] [near $fb 989.85 0.01] [rel $f3 $::ac_f3db 0.03] [rel $fb $::ac_f3db 0.03]
+    list [near $f3 989.82 0.01] [near $fb 989.88 0.01] [rel $f3 $::ac_f3db 0.03] [rel $fb $::ac_f3db 0.03]
 } -result {1 1 1 1}
 test loop-f3db-not-half {the corner off by 2 either way misses the ac bench's figure} -body {
     set fb [odelia_model::f3db_butterworth [tt beta] [tt a] [tt gm1] [tt c1]]
@@ -61,10 +61,10 @@ test loop-bad-input {a zero or negative figure fails} -body {
 } -returnCodes error -match glob -result {*not a positive number*}
 
 # --- static gain ---------------------------------------------------------------------------------
-test static-tt {T = A 2 Gm1 Rout1 beta = 6.736e4 at tt; the gain falls 1.48e-5 short of 100} -body {
+test static-tt {T = A 2 Gm1 Rout1 beta = 6.822e4 at tt; the gain falls 1.47e-5 short of 100} -body {
     set t [odelia_model::loop_gain [tt a] [tt gm1] [tt rout1] [tt beta]]
-    list [rel $t 67364.1 1e-5] [near [odelia_model::static_error $t] -1.4845e-5 1e-8] \
-         [near [odelia_model::closed_gain [tt beta] $t] 99.998516 1e-6]
+    list [rel $t 68220.9 1e-5] [near [odelia_model::static_error $t] -1.4658e-5 1e-8] \
+         [near [odelia_model::closed_gain [tt beta] $t] 99.998534 1e-6]
 } -result {1 1 1}
 test static-known {T = 99: the gain is 99% of 1/beta, and it falls short, never above} -body {
     list [near [odelia_model::static_error 99] -0.01 1e-12] [near [odelia_model::closed_gain 0.01 99] 99.0 1e-9]
@@ -85,8 +85,8 @@ test static-out-odd {the swing term acts alike either way: the output is odd in 
 test rc-chop {classic chopping: 50 kOhm, 1.5 pF, 50 kHz cost 4 rs cin fck = 1.5% of gain} -body {
     near [odelia_model::source_rc_error chop 50e3 1.5e-12 50e3] -0.015 1e-12
 } -result 1
-test rc-swap {port swapping: 2 rs cin fck / (1 + T), T = 67364: 1.113e-7} -body {
-    near [odelia_model::source_rc_error swap 50e3 1.5e-12 50e3 67364] -1.11333e-7 1e-11
+test rc-swap {port swapping: 2 rs cin fck / (1 + T), T = 68221: 1.099e-7} -body {
+    near [odelia_model::source_rc_error swap 50e3 1.5e-12 50e3 68221] -1.09936e-7 1e-11
 } -result 1
 test rc-ratio {classic chopping costs 2 (1 + T) times what port swapping does} -body {
     set c [odelia_model::source_rc_error chop 50e3 1.5e-12 50e3]
@@ -125,7 +125,7 @@ test spice-number-bad {a word that is no number fails} -body {
 # a parameter set with every name: the tt figures, the bench's source, the others round numbers
 proc tt_params {} {
     dict create rs 50e3 c_pin 2.05e-12 c_in_a 1.32e-12 c_in_b 1.33e-12 r_tap 4.92e3 c_tap 60e-15 \
-        beta [tt beta] a_a [tt a] a_b [tt a] gm1 [tt gm1] rout1 [tt rout1] rout1_fs 274.6e9 v1_fs 0.5 c1 [tt c1] v1_range 1.2 \
+        beta [tt beta] a_a [tt a] a_b [tt a] gm1 [tt gm1] rout1 [tt rout1] rout1_fs 278.11e9 v1_fs 0.5 c1 [tt c1] v1_range 1.2 \
         gm2 [tt gm2] rout2 21.5e9 c2 [tt c2] v2_bottom 0.4 v2_top 0.48 gbw 198e3 vo_bottom 0.12 vo_top 0.56
 }
 proc write_text {name text} {

@@ -37,8 +37,9 @@ let vcmf = (v(c1p)+v(c1n))/2
 echo "gm1_vcmfs_v = $&vcmf"
 * --- outputs held at vcm: transconductance
 alter rfl = 1e15
-alter rsp = 1m
-alter rsn = 1m
+* 1 Ohm, not 1 mOhm: beside 1e15 Ohm, a milliohm left rout's 1e-12 S at the solver's precision
+alter rsp = 1
+alter rsn = 1
 alter vid dc = 1m
 op
 let ia = i(vsp)
