@@ -21,8 +21,9 @@ signoff/odelia.toml and signoff/odelia_core.toml in ``.ci/run``; its figures sta
        fbmod's r_on raise the gain by 0.25-1.6%
      - high
      - fbmod sits on the divider's taps; the divider is static
-     - gain row at every corner (CI); div block bench prints the ratio; tran prints tap_step_uv
-       (0.04 uV at tt against 4000 uV for a flipping divider)
+     - gain row at every corner (CI); div_ratio gates at every corner, and fault_circuit_model
+       (a divider unit left out) fails it; tran prints tap_step_uv (0.04 uV at tt against
+       4000 uV for a flipping divider)
    * - R2
      - Gm1's current sources after one demodulator are not chopped: offset_mc 170-300 uV
      - high
@@ -38,7 +39,8 @@ signoff/odelia.toml and signoff/odelia_core.toml in ``.ci/run``; its figures sta
      - the plan's -3 dB formula was off by 2
      - high
      - f3dB ~ sqrt(2) beta A Gm1 / (pi C1)
-     - bw row at every corner (CI); the model's tcltest of this formula comes with the model
+     - bw row at every corner (CI); tests/model.test pins the formula against the ac bench's
+       1.00957 kHz at tt and fails it off by 2 either way (loop-tt-f3db, loop-f3db-not-half)
    * - R5
      - Gm2 built as a summing stage has no output common-mode control
      - high

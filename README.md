@@ -52,7 +52,8 @@ into build/clk) and the scripts in meas/ read.
 
 Every figure below comes from one run of `.ci/run` on a clean clone (`signoff run
 signoff/odelia.toml`, 2026-12-23, commit 2430922; its table: build/signoff/odelia/spec/table.md),
-except the clock rows, which come from the run of commit f8a7339: the run of 2430922 took trtol 15
+except the rows model_gain, nonlin and div_ratio (see below the table) and the clock rows, which
+come from the run of commit f8a7339: the run of 2430922 took trtol 15
 for every bench, and the clock bench's dead times read up to 0.44 ns short under it, so the clock
 bench and the block benches are back at ngspice's default and only the four long whole-circuit
 benches set trtol 15 (doc/design-notes.md, failure 25).
@@ -78,8 +79,8 @@ other cell (build/xschem, with estimated wire loads). Corners: tt (3.3 V, 27 C),
 | gm2_pm: Gm2's local loop through both buffers | >= 60 deg | 89.3 deg | ff_cold | 89.3-89.9 | met |
 | cmfb_pm: Gm1's common-mode loop, C1 | >= 45 deg | 89.6 deg | ff_cold | 89.6-89.7 | met |
 | ripple (stretch): chopper ripple at the output, peak | <= 1 mV | 0.0017 mV | ss_hot | 0.0010-0.0017 | met |
-| nonlin (stretch): +-10 mV, from the model | <= 0.05 % | - | - | - | no model yet |
-| model_gain: model against transistors | +-0.2 % | - | - | - | no model yet (signoff/pending) |
+| nonlin (stretch): +-10 mV, from the model | <= 0.05 % | 3.95e-5 % | ss_hot | 2.77e-5 to 3.95e-5 | met (model bench, run of 5d54779) |
+| model_gain: model against transistors | +-0.2 % | -0.0164 % | ff_cold | -0.0164 to -0.0099 | met (model bench, run of 5d54779) |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_drc | 0 / >= 0 | - | - | - | no RTL or flow yet (signoff/pending) |
 | fullscale_gain (project): (out at +10 mV - out at -10 mV) / 20 mV | 99.7-100.3 V/V | 100.026 V/V | ss_cold | 100.020-100.026 | met |
 | overload_recovery (project): 20 mV held 0.5 ms, to 0.5% of the -10 mV output | <= 3 ms | 1.92 ms | ss_cold | 1.22-1.92 | met |
@@ -93,6 +94,7 @@ other cell (build/xschem, with estimated wire loads). Corners: tt (3.3 V, 27 C),
 | offset_settled (project): the offset bench's two windows agree | +-1 uV | 0.011 uV | ff_cold | every corner within 0.012 uV | met |
 | offset_settled_mc (project): the same, every mismatch sample | +-1 uV | -0.47 uV | tt | -0.47 to +0.43 uV | met |
 | tran_zero_settled (project): the tran bench's zero reading, its two halves agree | +-1 uV | 0.037 uV | ff_cold | -0.009 to +0.037 uV | met |
+| div_ratio (project): divider ratio 1/beta, schematic | 99.9-100.1 V/V | 100.00 V/V | all | 100.00 | met (model bench, run of 5d54779) |
 
 At tt the tran bench also prints the output common mode, vocm_v = 1.502 V, and the divider taps,
 tap_uv = 2000.05 uV with tap_step_uv = 0.044 uV between the halves of a period: the divider is
@@ -104,8 +106,75 @@ that gate nothing) print over the corners: preamp A 14.79-18.11 V/V and gm/ID 18
 the plan's 15-18 and 20 at ss_hot and ss_cold (listed in signoff/pending); Gm1's a1 3.9e5-4.4e5
 against 3e4 and its chopped offset 11.7 uV (|mean| + 3 sigma, 30 samples, against 300 uV); Gm2
 80.5-99.8 nS with 6.5 mV of offset a side (3 sigma); buffer GBW 149-258 kHz against 100 kHz;
-divider ratio 100.00. Parts not built yet (the model, the clock-phase RTL and its flow, their
-planted faults, the datasheet) are listed in signoff/pending.
+divider ratio 100.00, now a gating row (div_ratio). Parts not built yet (the clock-phase RTL and
+its flow, its planted fault, the datasheet) are listed in signoff/pending.
+
+The rows model_gain, nonlin and div_ratio come from `signoff sim signoff/odelia.toml model --corner
+CORNER`, one corner at a time, on commit 5d54779 (the next CI run has not yet been made with them).
+
+## Real-number model
+
+model/odelia.sv is the loop in real-number SystemVerilog for Icarus, with the IP's ports (inp inn
+outp outn vcm ibias clk vdd vddc vss; clk is logic, the others real). inp and inn carry the sensor's
+open-circuit voltages, and the sensor's resistance and the pins' capacitance are parameters, so
+that the source RC is in the model. Each block is one equation, stepped every 100 ns: the input and
+feedback modulators join each port to a pin or a tap by the phase table above, sharing charge as a
+switch closes and recharging the port through rs or the tap's resistance (exactly at any step); the
+preamplifier's A for each port; Gm1 and its demodulator onto C1, with an output conductance that
+grows with the swing; Gm2 onto C2; the buffers' pole and swing; the divider's beta. With SWAP = 0
+the same model chops classically (port A on the sensor, port B on the taps, both turned over).
+model/loop.tcl holds the loop's equations (w0, Q, f3dB, loop gain, static output, source-RC terms)
+and reads and writes the parameter file; tests/model.test checks them with known answers, pins
+f3dB = sqrt(2) beta A Gm1 / (pi C1) against the ac bench at tt, and makes the model and the reader
+fail on a missing or garbled file.
+
+The model bench (bench model, `make model CORNER=tt`, benches/model.tcl) runs at its corner the block
+benches preamp, gm1, gm2, div and buf and benches/blocks/model.sp (C1 and C2 with their loads, Gm1's
+output resistance at vcm and at 0.5 V of swing, the port capacitance, the taps' resistance), writes
+odelia_params.txt, runs the model on the tran bench's stimulus (gain_vv) and over +-10 mV in 2 mV
+levels (nonlin_pct), and runs the whole circuit on transistors (benches/model.sp) from the preset
+at 0 and 2 mV for 0.3 ms each, the mean over 0.2-0.3 ms (tr_gain_vv); agree_pct is the model's gain
+against that. It also writes model_gain.csv, the gain between neighbouring levels with the
+transistor check, for the datasheet. Parameters at tt:
+
+| parameter | tt | from |
+|---|---|---|
+| A, ports A and B | 15.475 V/V | preamp.sp (extracted preamp) |
+| Gm1, range | 0.5691 uS, +-1.2 V (the sweep's end) | gm1.sp |
+| Rout1 at vcm, at 0.5 V of swing | 387.3, 278.1 GOhm | model.sp |
+| C1, C2 per side | 40.05, 20.03 pF | model.sp |
+| Gm2, Rout2, range | 89.48 nS, 21.47 GOhm, 0.40-2.82 V | gm2.sp |
+| beta | 0.0100 | div.sp |
+| buffer GBW, swing | 198 kHz, 0.12-2.74 V | buf.sp |
+| port capacitance per pin, A and B | 1.324, 1.332 pF | model.sp (extracted inmod and preamp) |
+| tap resistance | 4.92 kOhm | model.sp |
+| rs, pin capacitance | 50 kOhm, 2.05 pF | benches/tran.sp with the pin's wire |
+
+Figures of the runs of commit 5d54779 (model: model/odelia.sv; transistors: spice/odelia.spice over
+the extracted inmod and preamp and the schematic netlists):
+
+| corner | gain_vv, model | tr_gain_vv, transistors | agree_pct | nonlin_pct, model | classic chopping, model / equation | cost of the bench |
+|---|---|---|---|---|---|---|
+| tt | 99.99854 | 100.01272 | -0.0142 % | 2.79e-5 % | -1.194 / -1.193 % | 137 s (transistors 77 s) |
+| ss_hot | 99.99980 | 100.00965 | -0.0099 % | 3.95e-5 % | -1.144 / -1.143 % | 132 s (78 s) |
+| ff_cold | 99.99853 | 100.01490 | -0.0164 % | 2.77e-5 % | -1.233 / -1.231 % | 156 s (91 s) |
+| ss_cold | 99.99849 | 100.01119 | -0.0127 % | 3.24e-5 % | -1.223 / -1.221 % | 154 s (80 s) |
+
+The model's gain is 1/beta less the static error 1/(1 + T), T = A 2 Gm1 Rout1 beta = 5.8e4-7.8e4;
+at ss_hot its reading on the tran stimulus still carries 1.5e-5 of ringing, the slowest corner's.
+The transistors read 0.010-0.016% higher: they start from the parked loop's point and move towards
+the chopped loop's gain (the tran bench's 100.023-100.026 V/V after 3.5 ms) by 0.006-0.008% between
+their two windows. Port swapping leaves 2 rs Cin fck / (1 + T), about 1e-7, of the source RC's
+error; classic chopping in the same model loses 1.14-1.23%, as 4 fck (rs Cin_A - r_tap Cin_B) gives.
+The model's only curvature within +-10 mV is Gm1's output conductance rising with the swing; the
+equation of it gives the same nonlinearity (2.7e-5 to 3.2e-5%). The model settles a 2 mV step to
+0.5% in 0.92-1.44 ms, against the tran bench's 0.90-1.44 ms. The model holds no charge injection,
+dead time, offset or noise.
+
+fault_circuit_model (tests/faults/div_unit_missing.patch) leaves out one of the nine parallel units of
+R1/2 on the p side of odelia_div: div_ratio reads 94.18 at every corner (`signoff run ... --only
+=spec` limited to div_ratio on the patched copy, against 100.00 on the clean tree), and the model
+bench on the patched copy at tt gives gain_vv 94.178 against 94.194 on transistors.
 
 ## Drawn core
 
@@ -149,6 +218,7 @@ LVS catches it.
                     # settling, supply current (tran, about 7 minutes) and the residual offset (offset)
     make test       # what CI runs before sign-off: every netlist from its schematic, the tcltest suite
     make sim BENCH=tran CORNER=tt    # one bench at one corner
+    make model CORNER=tt             # the model against the transistors at one corner (about 2.5 minutes)
     make layout     # the drawn core, build/layout/odelia_inmod.gds and odelia_preamp.gds
     make extracted  # Magic's extraction of the drawn core, fingers merged, for the whole circuit
     make pictures   # doc/odelia_inmod.png and doc/odelia_preamp.png from the built layout
@@ -172,10 +242,11 @@ means that every item that failed is listed, with its reason, in signoff/pending
 |---|---|
 | xschem/ | the leaf cells, one xschem schematic and symbol each, sizes with their reasons beside the devices |
 | spice/odelia.spice | the hand-written top level and the estimated wire loads between blocks |
-| benches/ | whole-circuit ngspice decks (tran, offset, fullscale, powerup, ac, noise, loop-gain benches); preset.inc, the start at the chopped loop's state; timing.tcl, each transient bench's timing; clock_pwl.tcl writes each bench's timing, clock and sources into build/clk; benches/blocks/ the block benches; crossings.toml the corners of `make crossings` |
+| benches/ | whole-circuit ngspice decks (tran, offset, fullscale, powerup, ac, noise, loop-gain benches; model.sp, the model bench's transistor check); model.tcl, the model bench; preset.inc, the start at the chopped loop's state; timing.tcl, each transient bench's timing; clock_pwl.tcl writes each bench's timing, clock and sources into build/clk; benches/blocks/ the block benches (model.sp: the model's figures that the others do not print); crossings.toml the corners of `make crossings` |
+| model/ | odelia.sv (the real-number model), odelia_tb.sv (its stimulus bench), loop.tcl (the loop's equations and the parameter file) |
 | meas/ | Tcl measurement: whole-period means, settling, limit cycle, ripple, full scale, power-up, noise composition |
 | layout/ | core.tcl (the Magic script of the drawn core), extblock.py (EXTBlock over the rppd), merge_fingers.tcl (parallel fingers of the extraction merged), png.py (the pictures) |
-| tests/ | tcltest cases of meas/ and layout/merge_fingers.tcl (`tclsh tests/all.tcl`), inputs in tests/cases/, listed misses in misses.txt; tests/faults/ the planted faults |
+| tests/ | tcltest cases of meas/, layout/merge_fingers.tcl and the model's equations and parameter file (`tclsh tests/all.tcl`; model.test needs Icarus), inputs in tests/cases/, listed misses in misses.txt; tests/faults/ the planted faults |
 | signoff/ | odelia.toml (the sign-off configuration), odelia.limits.toml (locked), odelia_core.toml (the drawn core, kind analog), pending |
 | doc/ | design-notes.md (failures with causes and fixes, recorded attempts, simulation cost), design_review.rst (the review table), the pictures of the drawn cells |
 

@@ -225,6 +225,28 @@ spice/odelia.spice unless a line says otherwise.
    ph1/ph2 against 3.92-7.51 ns at the default (ff_cold: 3.485 against 3.92 ns), because its
    crossings are interpolated between coarser points. trtol 15 now stands only in the four long
    decks (tran, offset, fullscale, powerup), and the clock bench at ff_cold reads 3.92 ns again.
+26. **The model's classic chopping lost 1.12% of gain, not the 1.35% of its equation.** The first
+   model stepped every 100 ns and gave the preamplifier each port's voltage at the end of its step.
+   A port that joins the sensor relaxes with rs (C_pin + C_in) = 177 ns, so the end-of-step samples
+   miss about a quarter of the area under the recharge (1.12% at 100 ns, on a scratch parameter
+   file of tt figures). Fix: the preamplifier sees each port's mean over the step,
+   exact for the RC; the loss is then 1.355% at 100 ns and at 20 ns alike, and the model bench prints
+   chop_error_pct within 0.002% of chop_error_eq_pct at every corner.
+27. **Gm1's output resistance at full swing read -28.7 GOhm.** benches/blocks/model.sp first took it
+   from c1p's current alone; at 0.5 V of swing Gm1's CMFB adds a common current that the
+   differential drive does not cancel (as in failure 6). Fix: the differential current
+   (i(c1p) - i(c1n))/2, for C1 too: 278.1 GOhm at 0.5 V against 387.3 GOhm at vcm (tt). The same deck
+   then read 387.3 GOhm at vcm where the gm1 bench printed 382.439 GOhm, and the gm1 bench printed
+   382.439 at tt, ss_hot and ss_cold alike: its outputs were held through 1 mOhm beside 1e15 Ohm, and
+   rout's 2.6e-12 S sat at the solver's precision (without C1 the same bench read 418.9). With 1 Ohm
+   (and with 1 kOhm) it reads 388.8 GOhm at tt and 350.8 at tt and 70 C, within 0.4% of model.sp at
+   every corner; gm1_us moves by 3e-5 of its value. The model takes both resistances from model.sp.
+28. **A 3.8 ms model run took 17 s in Icarus.** At a 10 ns step each step cost 44 us: tasks with real
+   arguments cost about 3 us a call in vvp, and every step took eight exponentials. Fix: the port
+   connection is a macro, the exponentials are computed once, and the step is 100 ns, which the exact
+   RC nodes allow (gain 99.998512 at 10 ns against 99.998516 at 100 ns before failure 26's fix):
+   1.2 s a run. Icarus 13 also matched a `case` on strings to the wrong item, so the parameter names
+   are compared with `==`, and it has no unpacked array parameters.
 
 ## Sensitivity of the systematic offset to one-sided coupling
 
@@ -385,6 +407,7 @@ during its windows (failure 16); they are withdrawn.
 | bufpm, cmfbpm, gm2pm | operating point and AC | 4 corners each | seconds |
 | clock | 62 us (3 periods) of the phase chain, two copies | 4 corners | about 10 s |
 | preamp, div, gm1, gm1mm, gm2, buf | operating points and AC of one block; gm1mm and gm2 also 30 mismatch samples at tt | 4 corners each | seconds |
+| model | the block benches preamp, gm1, gm2, div, buf and blocks/model.sp; the model in Icarus (3.8 ms twice, 50 ms of levels); the whole circuit from the preset at 0 and 2 mV, 0.3 ms each (30 periods in all) | 4 corners | 130-160 s, of it 77-91 s on transistors (niced, one run at a time, outside CI) |
 
 The four long benches run at trtol 15 (failure 25). `.ci/run` on a clean clone with an empty HOME
 took 1329 s (2026-12-23, commit 2430922): 1265 s for `signoff run signoff/odelia.toml`, 52 s for
@@ -393,6 +416,9 @@ specification's first: the tran runs and the first offset samples start at once,
 are done at 10.3 min, and the fullscale and powerup runs, placed first among the project's rows,
 start at 11.0-11.8 min and end by 20.5 min. The run before (commit f8a7339, 1.2 ms offset runs,
 4.5 ms tran and 6.5 ms fullscale runs at trtol 7) took 3385 s.
+The model bench adds about 10 core-minutes a sign-off (four corners of 130-160 s; figures of the runs
+of commit 5d54779, outside CI), against the 1329 s of the last CI run; its rows come after the
+specification's binding rows, and its effect on CI's wall time is not yet measured.
 
 ## Numerical check of the offset's tolerance
 
