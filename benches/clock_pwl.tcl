@@ -133,7 +133,7 @@ foreach name {tran offset fullscale model} {
         # the overload and its release
         set tover [timing::get $name tover]
         set trel [timing::get $name trelease]
-        write_hold $fh [list $tover [expr {$tover + 0.4e-3}] $trel [expr {$trel + 0.4e-3}]]
+        write_hold $fh [list $tover [expr {$tover + 0.1e-3}] $trel [expr {$trel + 0.1e-3}]]
     }
     close $fh
 }

@@ -54,6 +54,25 @@ test plots-noise-no-table {a noise run without meas/noise.tcl's band table fails
     put [file join $run spec noise tt run.log] "noise_band_uv = 1.2"
     plots::noise $run tt $tmp
 } -returnCodes error -match glob -result {*cannot read*noise_band.dat}
+proc gain_run {name csv} {
+    set run [file join $::tmp $name]
+    put [file join $run spec model tt model_gain.csv] $csv
+    foreach b {tran fullscale} { put [file join $run spec $b tt run.log] "" }
+    put [file join $run spec tran tt post.log] "gain_vv = 100.02"
+    put [file join $run spec fullscale tt post.log] "gain_fs_vv = 100.03"
+    return $run
+}
+test plots-gain-known {model rows at their interval's centre, the three transistor checks} -body {
+    set run [gain_run gain_known "# a comment\nsource,vin_from_mv,vin_to_mv,vod_from_v,vod_to_v,gain_vv\nmodel,-10,-8,-1,-0.8,99.9\nmodel,8,10,0.8,1,99.8\ntransistors,0,2,0,0.2,100.01"]
+    plots::gain $run tt $tmp
+    list [rows [file join $tmp gain_tt.dat]] [rows [file join $tmp gain_check_tt.dat]]
+} -result {{{"tt, model" gain_vv} {-9 99.900000} {9 99.800000}} {{"tt, transistors" gain_vv} {1 100.010000} {1 100.020000} {0 100.030000}}}
+test plots-gain-garbled {a row that is not six numbers and a source fails} -body {
+    plots::gain [gain_run gain_garbled "model,-10,-8,-1,x,99.9"] tt $tmp
+} -returnCodes error -match glob -result {*unreadable line*}
+test plots-gain-no-model {a table without model rows fails} -body {
+    plots::gain [gain_run gain_nomodel "transistors,0,2,0,0.2,100.01"] tt $tmp
+} -returnCodes error -match glob -result {*no model rows*}
 test plots-main-not-a-run {a folder that is not a sign-off run fails} -body {
     plots::main [file join $tmp nothing] [file join $tmp out]
 } -returnCodes error -match glob -result {*is not a sign-off run*}

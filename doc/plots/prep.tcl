@@ -137,6 +137,37 @@ proc plots::offset {run count bin out} {
     return [list $n $mean $sigma]
 }
 
+# gain: the model's gain between neighbouring input levels (centre in mV, V/V), from the model
+# bench's table, and the transistors' spot checks: that bench's own check, the tran bench's 2 mV
+# step and the fullscale bench's +-10 mV
+proc plots::gain {run corner out} {
+    set d [rundir $run model $corner]
+    set f [file join $d model_gain.csv]
+    if {![file readable $f]} { error "cannot read $f" }
+    set fh [open $f r]; set lines [split [string trim [read $fh]] \n]; close $fh
+    set model {}; set checks {}
+    foreach line $lines {
+        if {[string match #* $line] || [string match source,* $line]} continue
+        set cols [split $line ,]
+        if {[llength $cols] != 6} { error "$f: unreadable line: $line" }
+        lassign $cols source from to vfrom vto gain
+        foreach v [list $from $to $vfrom $vto $gain] {
+            if {![string is double -strict $v]} { error "$f: unreadable line: $line" }
+        }
+        set row [format "%g %.6f" [expr {($from + $to) / 2.0}] $gain]
+        switch -- $source {
+            model { lappend model $row }
+            transistors { lappend checks $row }
+            default { error "$f: unknown source $source" }
+        }
+    }
+    if {![llength $model]} { error "$f holds no model rows" }
+    lappend checks [format "1 %.6f" [figure [rundir $run tran $corner] gain_vv]]
+    lappend checks [format "0 %.6f" [figure [rundir $run fullscale $corner] gain_fs_vv]]
+    write [file join $out gain_$corner.dat] [format {"%s, model" gain_vv} $corner] $model
+    write [file join $out gain_check_$corner.dat] [format {"%s, transistors" gain_vv} $corner] $checks
+}
+
 proc plots::main {run out} {
     variable root
     if {![file isdirectory [file join $run spec]]} { error "$run is not a sign-off run: no spec/ in it" }
@@ -148,6 +179,7 @@ proc plots::main {run out} {
         step $run $c $out
         overload $run $c $out
         noise $run $c $out
+        gain $run $c $out
     }
     lassign [offset $run [samples $limits offset_mc] 2.0 $out] n mean sigma
     set fh [open [file join $out run.gp] w]

@@ -52,9 +52,8 @@ into build/clk) and the scripts in meas/ read.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone (`signoff run
-signoff/odelia.toml`, 2026-12-23, commit 6bf4739; its table: build/signoff/odelia/spec/table.md),
-except the rows of the model (model_gain, nonlin, div_ratio) and of the logic and flow, which come
-from runs outside CI (see below the table).
+signoff/odelia.toml`, 2026-12-23, commit 7a50668; its table: build/signoff/odelia/spec/table.md),
+which ends SIGNOFF PASS for odelia.
 The whole circuit is spice/odelia.spice over the **extracted** odelia_inmod and odelia_preamp (Magic,
 capacitance only, fingers merged: build/extracted/merged) and the **schematic** netlists of every
 other cell (build/xschem, with estimated wire loads). Corners: tt (3.3 V, 27 C), ss_hot (3.0 V,
@@ -77,13 +76,13 @@ other cell (build/xschem, with estimated wire loads). Corners: tt (3.3 V, 27 C),
 | gm2_pm: Gm2's local loop through both buffers | >= 60 deg | 89.3 deg | ff_cold | 89.3-89.9 | met |
 | cmfb_pm: Gm1's common-mode loop, C1 | >= 45 deg | 89.6 deg | ff_cold | 89.6-89.7 | met |
 | ripple (stretch): chopper ripple at the output, peak | <= 1 mV | 0.0017 mV | ss_hot | 0.0010-0.0017 | met |
-| nonlin (stretch): +-10 mV, from the model | <= 0.05 % | 3.95e-5 % | ss_hot | 2.77e-5 to 3.95e-5 | met (model bench, run of 5d54779) |
-| model_gain: model against transistors | +-0.2 % | -0.0164 % | ff_cold | -0.0164 to -0.0099 | met (model bench, run of 5d54779) |
-| logic_bench: the RTL's Icarus bench, failed checks | 0 | 0 | - | - | met (run of d1186fc) |
-| logic_reset: outputs unknown after power-up and with clk held | 0 | 0 | - | - | met (run of d1186fc) |
-| flow_setup: worst setup slack, stock OpenROAD flow, slow and fast, 5% derate | >= 0 ns | 0.628 ns | slow | 0.628 (slow), 1.591 (fast) | met (run of d1186fc) |
-| flow_hold: worst hold slack, the same | >= 0 ns | 0.284 ns | fast | 0.711 (slow), 0.284 (fast) | met (run of d1186fc) |
-| flow_drc: routing violations after detailed routing | 0 | 0 | - | - | met (run of d1186fc) |
+| nonlin (stretch): +-10 mV, from the model | <= 0.05 % | 3.95e-5 % | ss_hot | 2.77e-5 to 3.95e-5 | met |
+| model_gain: model against transistors | +-0.2 % | -0.0164 % | ff_cold | -0.0164 to -0.0099 | met |
+| logic_bench: the RTL's Icarus bench, failed checks | 0 | 0 | - | - | met |
+| logic_reset: outputs unknown after power-up and with clk held | 0 | 0 | - | - | met |
+| flow_setup: worst setup slack, stock OpenROAD flow, slow and fast, 5% derate | >= 0 ns | 0.628 ns | slow | 0.628 (slow), 1.591 (fast) | met |
+| flow_hold: worst hold slack, the same | >= 0 ns | 0.284 ns | fast | 0.711 (slow), 0.284 (fast) | met |
+| flow_drc: routing violations after detailed routing | 0 | 0 | - | - | met |
 | fullscale_gain (project): (out at +10 mV - out at -10 mV) / 20 mV | 99.7-100.3 V/V | 100.026 V/V | ss_cold | 100.020-100.026 | met |
 | overload_recovery (project): 20 mV held 0.5 ms, to 0.5% of the -10 mV output | <= 3 ms | 1.92 ms | ss_cold | 1.22-1.92 | met |
 | startup (project): from vddc (50 us after vdd) to 0.5% of the +10 mV output | <= 3 ms | 1.78 ms | ss_hot | 1.22-1.78 | met |
@@ -96,7 +95,7 @@ other cell (build/xschem, with estimated wire loads). Corners: tt (3.3 V, 27 C),
 | offset_settled (project): the offset bench's two windows agree | +-1 uV | 0.011 uV | ff_cold | every corner within 0.012 uV | met |
 | offset_settled_mc (project): the same, every mismatch sample | +-1 uV | -0.47 uV | tt | -0.47 to +0.43 uV | met |
 | tran_zero_settled (project): the tran bench's zero reading, its two halves agree | +-1 uV | 0.037 uV | ff_cold | -0.009 to +0.037 uV | met |
-| div_ratio (project): divider ratio 1/beta, schematic | 99.9-100.1 V/V | 100.00 V/V | all | 100.00 | met (model bench, run of 5d54779) |
+| div_ratio (project): divider ratio 1/beta | 99.9-100.1 V/V | 100.00 V/V | all | 100.00 | met |
 
 At tt the tran bench also prints the output common mode, vocm_v = 1.502 V, and the divider taps,
 tap_uv = 2000.05 uV with tap_step_uv = 0.044 uV between the halves of a period: the divider is
@@ -105,15 +104,12 @@ prints the composed input density at 1 kHz, 46.7 nV/rtHz at tt and 59.4 at ss_ho
 integral from 10 Hz to f3dB, 1.24-1.34 uV over the corners. In the overload the outputs reach
 2.44-2.52 V and 0.51-0.63 V (fullscale bench). The block benches (benches/blocks/, stretch rows
 that gate nothing) print over the corners: preamp A 14.79-18.11 V/V and gm/ID 18.1-23.0 /V, outside
-the plan's 15-18 and 20 at ss_hot and ss_cold (listed in signoff/pending); Gm1's a1 3.9e5-4.4e5
+the plan's 15-18 and 20 at ss_hot and ss_cold (listed in signoff/pending); Gm1's a1 3.9e5-4.5e5
 against 3e4 and its chopped offset 11.7 uV (|mean| + 3 sigma, 30 samples, against 300 uV); Gm2
 80.5-99.8 nS with 6.5 mV of offset a side (3 sigma); buffer GBW 149-258 kHz against 100 kHz;
-divider ratio 100.00, now a gating row (div_ratio). The logic and flow rows come from `signoff sim
-signoff/odelia.toml logic` and `... flow` at commit d1186fc (2026-12-23, outside CI); their benches
-have no analog corner and run once, under tt.
-
-The rows model_gain, nonlin and div_ratio come from `signoff sim signoff/odelia.toml model --corner
-CORNER`, one corner at a time, on commit 5d54779 (the next CI run has not yet been made with them).
+divider ratio 100.00, now a gating row (div_ratio). The logic and flow benches have no analog
+corner and run once, under tt. The model's rows compare the model (model/odelia.sv) with a short run
+of the whole circuit on transistors at each corner (below).
 
 ## Real-number model
 
@@ -153,8 +149,9 @@ transistor check, for the datasheet. Parameters at tt:
 | tap resistance | 4.92 kOhm | model.sp |
 | rs, pin capacitance | 50 kOhm, 2.05 pF | benches/tran.sp with the pin's wire |
 
-Figures of the runs of commit 5d54779 (model: model/odelia.sv; transistors: spice/odelia.spice over
-the extracted inmod and preamp and the schematic netlists):
+Figures of the CI run of commit 7a50668, equal to those of the model bench's first runs outside CI
+(commit 5d54779), which the cost column comes from (model: model/odelia.sv; transistors:
+spice/odelia.spice over the extracted inmod and preamp and the schematic netlists):
 
 | corner | gain_vv, model | tr_gain_vv, transistors | agree_pct | nonlin_pct, model | classic chopping, model / equation | cost of the bench |
 |---|---|---|---|---|---|---|
@@ -239,7 +236,7 @@ with clk low, high and unknown for the first 50 ns, and samples the outputs afte
 1 ms with clk held at each level: unknowns = 0 of 24 samples. fault_logic
 (tests/faults/ph2_skips_delay.patch) lets ph2's gate read ph1 instead of its delayed copy; the
 bench then counts 150 failures, one dead time of 0.15 ns at each falling edge (`signoff run
-signoff/odelia.toml --only faults`, d1186fc).
+signoff/odelia.toml --only faults`, d1186fc; CI's run of 7a50668 catches it too).
 
 **Flow** (`make flow`, flow/): the kit's stock OpenROAD flow scripts ($FLOW_HOME, platform
 ihp-sg13g2) take the RTL through detailed routing in build/flow, with CORNERS = slow fast
@@ -250,7 +247,8 @@ dead-time path, from a delay cell's input to the pin where it releases the other
 3-9.5 ns. The flow's hold repair builds the missing rc from 24 more dlygate4sd3_1 (34 cells,
 499 um2): dead time at the pins 3.28-3.71 ns at the fast corner and 7.61-8.87 ns at the slow one.
 setup_ns = 0.628 (slow), hold_ns = 0.284 (fast), violations = 0; the flow and its report took 68 s
-on two threads (d1186fc, niced beside a CI run).
+on two threads (d1186fc, niced beside a CI run); the CI run of 7a50668 gives the same figures in
+1.5 min.
 
 ## Commands
 

@@ -178,13 +178,13 @@ runs with fixed seeds at tt. A stretch row is printed and gates nothing.
 | buf_pm | phase margin of each output buffer, divider and 5 pF | >= 60 deg | 119.3 deg | ff_cold | 119.3-131.9 | schematic | 6bf4739 |
 | gm2_pm | phase margin of Gm2's local loop through both buffers | >= 60 deg | 89.3 deg | ff_cold | 89.3-89.9 | schematic | 6bf4739 |
 | cmfb_pm | phase margin of Gm1's common-mode loop, loaded by C1 | >= 45 deg | 89.6 deg | ff_cold | 89.6-89.7 | schematic of Gm1, extracted preamplifier | 6bf4739 |
-| model_gain | model against transistors on closed-loop gain | +-0.2 % | not built yet | | | model | not built yet |
-| logic_bench | failed checks of the clock-phase logic's self-checking bench | 0 | not built yet | | | RTL | not built yet |
-| logic_reset | outputs unknown after reset | 0 | not built yet | | | RTL | not built yet |
-| flow_setup | worst setup slack, slow and fast corners, 5 % derate | >= 0 ns | not built yet | | | routed logic | not built yet |
-| flow_hold | worst hold slack, slow and fast corners, 5 % derate | >= 0 ns | not built yet | | | routed logic | not built yet |
-| flow_drc | routing violations | 0 | not built yet | | | routed logic | not built yet |
-| nonlin (stretch) | nonlinearity over +-10 mV, share of full scale | <= 0.05 % | not built yet | | | model | not built yet |
+| model_gain | model against transistors on closed-loop gain | +-0.2 % | -0.016 % | ff_cold | -0.016 to -0.010 | model and whole circuit | FINAL |
+| logic_bench | failed checks of the clock-phase logic's self-checking bench | 0 | 0 | | 2108 checks | RTL on the kit's cell models | FINAL |
+| logic_reset | outputs unknown after reset | 0 | 0 | | 24 samples | RTL on the kit's cell models | FINAL |
+| flow_setup | worst setup slack, slow and fast corners, 5 % derate | >= 0 ns | 0.628 ns | slow | 0.628 (slow), 1.591 (fast) | routed logic | FINAL |
+| flow_hold | worst hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.284 ns | fast | 0.711 (slow), 0.284 (fast) | routed logic | FINAL |
+| flow_drc | routing violations | 0 | 0 | | | routed logic | FINAL |
+| nonlin (stretch) | nonlinearity over +-10 mV, share of full scale | <= 0.05 % | 4.0e-5 % | ss_hot | 2.8e-5 to 4.0e-5 | model | FINAL |
 | ripple (stretch) | chopper ripple at the output, peak | <= 1 mV | 0.0017 mV | ss_hot | 0.0010-0.0017 | whole circuit | 6bf4739 |
 
 ### Project rows (signoff/odelia.toml)
@@ -206,8 +206,8 @@ runs with fixed seeds at tt. A stretch row is printed and gates nothing.
 | tran_zero_settled | the tran bench's zero reading, its two halves agree | +-1 uV | 0.037 uV | ff_cold | -0.009 to +0.037 | whole circuit | 6bf4739 |
 | preamp_gain (stretch) | preamplifier gain A | 15-18 V/V | 14.79 V/V, missed | ss_hot | 14.79-18.11 | extracted | 6bf4739 |
 | preamp_gmid (stretch) | gm/ID of a preamplifier input device | >= 20 /V | 18.1 /V, missed | ss_hot | 18.1-23.0 | extracted | 6bf4739 |
-| div_ratio (stretch) | divider ratio 1/beta | 99.9-100.1 V/V | 100.00 V/V | every corner | | schematic | 6bf4739 |
-| gm1_loop_gain (stretch) | Gm1's DC gain a1 = 2 Gm1 Rout1 | >= 3e4 | 3.9e5 | ss_hot | 3.9e5-4.4e5 | schematic | 6bf4739 |
+| div_ratio | divider ratio 1/beta, the model's beta | 99.9-100.1 V/V | 100.00 V/V | every corner | | schematic | FINAL |
+| gm1_loop_gain (stretch) | Gm1's DC gain a1 = 2 Gm1 Rout1 | >= 3e4 | 3.9e5 | ss_hot | 3.9e5-4.5e5 | schematic | 6bf4739 |
 | gm1_chopped_offset (stretch) | Gm1's offset after its two matrices, \|mean\| + 3 sigma, 30 samples | +-300 uV | 11.7 uV | tt | | schematic | 6bf4739 |
 | buf_gbw (stretch) | output buffer gain-bandwidth | >= 100 kHz | 149 kHz | ss_hot | 149-258 | schematic | 6bf4739 |
 | gm2_offset (stretch) | Gm2's input offset a side, mean +- 3 sigma, 30 samples | +-10 mV | -6.5 to +6.0 mV | tt | | schematic | 6bf4739 |
@@ -234,19 +234,12 @@ takes its phases from the schematic netlists of odelia_nonov and odelia_ls.
 
 The cells' areas are 1810 um2 (odelia_inmod) and 11363 um2 (odelia_preamp).
 
-### Rows not built yet
-
-The real-number model, the clock-phase RTL with its Icarus benches, and the OpenROAD flow of that
-logic are not built yet (signoff/pending). Their rows model_gain, nonlin, logic_bench, logic_reset,
-flow_setup, flow_hold and flow_drc are listed above with their limits and are not measured. Their
-figures will be entered in the tables above once these parts exist.
-
 ## Curves
 
 The plots are made by `make plots RUN=DIR` from the run folder of a `signoff run
 signoff/odelia.toml` (by default build/signoff/odelia). doc/plots/prep.tcl reads the run's tables
 and logs into build/plots, and the gnuplot scripts in doc/plots/ draw from those alone. A missing
-table stops the target. The four plots below were made from the CI run of 2026-12-23, commit
+table stops the target. The five plots below were made from the CI run of 2026-12-23, commit
 6bf4739, and are committed with their generator.
 
 ### Input noise
@@ -291,10 +284,15 @@ which the lower half shows. The gain between the two plateaus is the fullscale_g
 
 ### Gain over the input range
 
-This place holds the gain over the +-10 mV input range from the real-number model, with the
-transistor figures as spot checks, which are the gain row at 2 mV and the fullscale_gain row at
-+-10 mV. The model and its bench are not built yet. The bench is to leave its table in its run
-folder, and the plot is to be added to `make plots` from that table.
+![closed-loop gain over the +-10 mV range](gain.png)
+
+Closed-loop gain between neighbouring input levels 2 mV apart over +-10 mV, from the real-number
+model (model/odelia.sv) with the parameters that the model bench took from the block benches at
+each corner, against the transistors' spot checks: the model bench's own check and the gain row's
+2 mV step (both at 0-2 mV), and the fullscale_gain row over +-10 mV (drawn at 0). Within +-10 mV
+the model bends only by Gm1's output resistance falling with the swing (nonlin 2.8e-5 to 4.0e-5 %
+of full scale). The transistors read 0.01-0.03 % above the model, which holds no charge injection
+or dead time, inside the +-0.2 % of model_gain.
 
 ### Drawn core
 

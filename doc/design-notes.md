@@ -457,7 +457,7 @@ during its windows (failure 16); they are withdrawn.
 |---|---|---|---|
 | tran | 3.8 ms (190 periods: preset, zero over 0.1-0.3 ms, a 2 mV step at 0.3 ms, 3.5 ms plateau) | 4 corners | 6.8-8.5 min |
 | offset | 0.7 ms (35 periods: preset, windows 0.3-0.5 and 0.5-0.7 ms) | 4 corners + 30 mismatch samples at tt | 1.1-2.0 min |
-| fullscale | 4.0 ms (200 periods: preset at +10 mV, 20 mV over 0.5-1.0 ms, -10 mV for 3 ms), short steps over 0.8 ms of it | 4 corners | 8.8-9.5 min |
+| fullscale | 4.0 ms (200 periods: preset at +10 mV, 20 mV over 0.5-1.0 ms, -10 mV for 3 ms), short steps over 0.2 ms of it | 4 corners | 8.8-9.5 min (0.8 ms of short steps) |
 | powerup | 3.0 ms (150 periods: power-up at +10 mV), short steps over 0.33 ms of it | 4 corners | 6.0-8.7 min |
 | ac, noise | operating point and small signal | 4 corners each | seconds |
 | bufpm, cmfbpm, gm2pm | operating point and AC | 4 corners each | seconds |
@@ -465,7 +465,11 @@ during its windows (failure 16); they are withdrawn.
 | preamp, div, gm1, gm1mm, gm2, buf | operating points and AC of one block; gm1mm and gm2 also 30 mismatch samples at tt | 4 corners each | seconds |
 | model | the block benches preamp, gm1, gm2, div, buf and blocks/model.sp; the model in Icarus (3.8 ms twice, 50 ms of levels); the whole circuit from the preset at 0 and 2 mV, 0.3 ms each (30 periods in all) | 4 corners | 130-160 s, of it 77-91 s on transistors (niced, one run at a time, outside CI) |
 
-The four long benches run at trtol 15 (failure 25). `.ci/run` on a clean clone with an empty HOME
+The four long benches run at trtol 15 (failure 25). The fullscale bench's short steps (Vhold's
+corners every 0.2 us, failure 22) first covered 0.4 ms after the overload began and 0.4 ms after
+its release; from the preset start, 0.1 ms of each is enough: the four corners then run to their
+end with the same figures (gain_fs_vv, recovery_ms and drift_pct equal to the fifth digit;
+`signoff sim ... fullscale` at each corner, four at once, 470-533 s each). `.ci/run` on a clean clone with an empty HOME
 took 1329 s (2026-12-23, commit 2430922): 1265 s for `signoff run signoff/odelia.toml`, 52 s for
 odelia_core, the rest building. signoff starts the runs in the order of the rows, the
 specification's first: the tran runs and the first offset samples start at once, the offset runs
