@@ -52,7 +52,7 @@ into build/clk) and the scripts in meas/ read.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone (`signoff run
-signoff/odelia.toml`, 2026-12-23, commit 7a50668; its table: build/signoff/odelia/spec/table.md),
+signoff/odelia.toml`, 2026-12-24, commit 4ecfd63; its table: build/signoff/odelia/spec/table.md),
 which ends SIGNOFF PASS for odelia.
 The whole circuit is spice/odelia.spice over the **extracted** odelia_inmod and odelia_preamp (Magic,
 capacitance only, fingers merged: build/extracted/merged) and the **schematic** netlists of every
@@ -149,7 +149,7 @@ transistor check, for the datasheet. Parameters at tt:
 | tap resistance | 4.92 kOhm | model.sp |
 | rs, pin capacitance | 50 kOhm, 2.05 pF | benches/tran.sp with the pin's wire |
 
-Figures of the CI run of commit 7a50668, equal to those of the model bench's first runs outside CI
+Figures of the CI run of commit 4ecfd63, equal to those of the model bench's first runs outside CI
 (commit 5d54779), which the cost column comes from (model: model/odelia.sv; transistors:
 spice/odelia.spice over the extracted inmod and preamp and the schematic netlists):
 
@@ -236,7 +236,7 @@ with clk low, high and unknown for the first 50 ns, and samples the outputs afte
 1 ms with clk held at each level: unknowns = 0 of 24 samples. fault_logic
 (tests/faults/ph2_skips_delay.patch) lets ph2's gate read ph1 instead of its delayed copy; the
 bench then counts 150 failures, one dead time of 0.15 ns at each falling edge (`signoff run
-signoff/odelia.toml --only faults`, d1186fc; CI's run of 7a50668 catches it too).
+signoff/odelia.toml --only faults`, d1186fc; CI's run of 4ecfd63 catches it too).
 
 **Flow** (`make flow`, flow/): the kit's stock OpenROAD flow scripts ($FLOW_HOME, platform
 ihp-sg13g2) take the RTL through detailed routing in build/flow, with CORNERS = slow fast
@@ -247,8 +247,7 @@ dead-time path, from a delay cell's input to the pin where it releases the other
 3-9.5 ns. The flow's hold repair builds the missing rc from 24 more dlygate4sd3_1 (34 cells,
 499 um2): dead time at the pins 3.28-3.71 ns at the fast corner and 7.61-8.87 ns at the slow one.
 setup_ns = 0.628 (slow), hold_ns = 0.284 (fast), violations = 0; the flow and its report took 68 s
-on two threads (d1186fc, niced beside a CI run); the CI run of 7a50668 gives the same figures in
-1.5 min.
+on two threads (d1186fc, niced beside a CI run); the CI run of 4ecfd63 gives the same figures.
 
 ## Commands
 
@@ -270,9 +269,9 @@ tables of the run folder RUN, and installs Debian's gnuplot-nox first if gnuplot
 
 `.ci/run` builds everything from source (netlists, clocks, layout and its extraction), runs
 `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending and
-each configuration's wall time: 1329 s in all on this machine's 8 cores with nothing else running
-(2026-12-23, commit 2430922), most of it the transient runs of the whole circuit
-(doc/design-notes.md, "Length of each bench").
+each configuration's wall time: 1768 s in all on this machine's 8 cores (2026-12-24, commit
+4ecfd63), most of it the transient runs of the whole circuit (doc/design-notes.md, "Length of each
+bench").
 
 The project needs **signoff**, the machine's sign-off command, with ngspice, xschem, tclsh, Magic,
 KLayout (its Python module in `$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`; the logic

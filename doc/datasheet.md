@@ -40,7 +40,7 @@ section 3.4.
 | p2 (low) | fbn, fbp | inn, inp | tn, tp | crossed | -A(vin - beta vout) |
 
 The top level is the subcircuit `odelia` in spice/odelia.spice. Its cells are listed below with
-the figures of their block benches at tt (CI run of 2026-12-23, commit 6bf4739). Supply currents
+the figures of their block benches at tt (CI run of 2026-12-24, commit 4ecfd63). Supply currents
 are each cell's own, without the 1 uA reference it sinks from the bias cell.
 
 | cell | function | at tt |
@@ -129,11 +129,11 @@ release to -10 mV until the output is back within 0.5 % of its final value.
 
 ## Specification
 
-Every figure in this section comes from the CI run of 2026-12-23 at commit 6bf4739, one run of
-`.ci/run` on a clean clone with `signoff run signoff/odelia.toml` (1790 s) and
-`signoff run signoff/odelia_core.toml` (75 s). Its tables are build/signoff/odelia/spec/table.md
-and values.csv, and build/signoff/odelia_core/spec/ for the drawn core. Both runs end in
-SIGNOFF OPEN with every open item in signoff/pending.
+Every figure in this section comes from the CI run of 2026-12-24 at commit 4ecfd63, one run of
+`.ci/run` on a clean clone with `signoff run signoff/odelia.toml` (1698 s) and
+`signoff run signoff/odelia_core.toml` (56 s). Its tables are build/signoff/odelia/spec/table.md
+and values.csv, and build/signoff/odelia_core/spec/ for the drawn core. The first ends in
+SIGNOFF PASS; the second in SIGNOFF OPEN, with preamp_gain, out of reach, in signoff/pending.
 
 The four corners, each with its passive corner, are these.
 
@@ -165,55 +165,55 @@ runs with fixed seeds at tt. A stretch row is printed and gates nothing.
 
 | row | quantity | limit | worst | at | over corners | netlist | run |
 |---|---|---|---|---|---|---|---|
-| function_tt | closed-loop gain at typical, chopping | 95-105 V/V | 100.023 V/V | tt | | whole circuit | 6bf4739 |
-| function | closed-loop gain at every corner, chopping | 95-105 V/V | 100.026 V/V | ss_hot | 100.023-100.026 | whole circuit | 6bf4739 |
-| gain | closed-loop gain, 2 mV step, 50 kOhm per side | 99.7-100.3 V/V | 100.026 V/V | ss_hot | 100.023-100.026 | whole circuit | 6bf4739 |
-| offset_mc | residual input offset, \|mean\| + 3 sigma, 30 samples, clk 49.5 % high | +-50 uV | 17.1 uV | tt | samples -9.2 to +15.8 uV | whole circuit | 6bf4739 |
-| offset_sys | systematic residual input offset | +-15 uV | 0.111 uV | ff_cold | 0.003-0.111 | whole circuit | 6bf4739 |
-| noise | input noise floor, source excluded, estimate from .noise with the modulators parked | <= 60 nV/rtHz | 45.7 nV/rtHz | ss_hot | 34.8-45.7 | whole circuit | 6bf4739 |
-| bw | -3 dB corner, modulators parked | 0.7-1.4 kHz | 0.777 kHz | ss_hot | 0.777-1.253 | whole circuit | 6bf4739 |
-| settle | 2 mV step to 0.5 %, period-averaged output | <= 3 ms | 1.44 ms | ss_hot | 0.90-1.44 | whole circuit | 6bf4739 |
-| limit_cycle | peak-to-peak of the period means over the last 1 ms, share of the step | <= 0.1 % | 0.0092 % | ss_cold | 0.0001-0.0092 | whole circuit | 6bf4739 |
-| idd | vdd current, whole periods, 3.3 V | <= 40 uA | 26.2 uA | tt | | whole circuit | 6bf4739 |
-| buf_pm | phase margin of each output buffer, divider and 5 pF | >= 60 deg | 119.3 deg | ff_cold | 119.3-131.9 | schematic | 6bf4739 |
-| gm2_pm | phase margin of Gm2's local loop through both buffers | >= 60 deg | 89.3 deg | ff_cold | 89.3-89.9 | schematic | 6bf4739 |
-| cmfb_pm | phase margin of Gm1's common-mode loop, loaded by C1 | >= 45 deg | 89.6 deg | ff_cold | 89.6-89.7 | schematic of Gm1, extracted preamplifier | 6bf4739 |
-| model_gain | model against transistors on closed-loop gain | +-0.2 % | -0.016 % | ff_cold | -0.016 to -0.010 | model and whole circuit | FINAL |
-| logic_bench | failed checks of the clock-phase logic's self-checking bench | 0 | 0 | | 2108 checks | RTL on the kit's cell models | FINAL |
-| logic_reset | outputs unknown after reset | 0 | 0 | | 24 samples | RTL on the kit's cell models | FINAL |
-| flow_setup | worst setup slack, slow and fast corners, 5 % derate | >= 0 ns | 0.628 ns | slow | 0.628 (slow), 1.591 (fast) | routed logic | FINAL |
-| flow_hold | worst hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.284 ns | fast | 0.711 (slow), 0.284 (fast) | routed logic | FINAL |
-| flow_drc | routing violations | 0 | 0 | | | routed logic | FINAL |
-| nonlin (stretch) | nonlinearity over +-10 mV, share of full scale | <= 0.05 % | 4.0e-5 % | ss_hot | 2.8e-5 to 4.0e-5 | model | FINAL |
-| ripple (stretch) | chopper ripple at the output, peak | <= 1 mV | 0.0017 mV | ss_hot | 0.0010-0.0017 | whole circuit | 6bf4739 |
+| function_tt | closed-loop gain at typical, chopping | 95-105 V/V | 100.023 V/V | tt | | whole circuit | 4ecfd63 |
+| function | closed-loop gain at every corner, chopping | 95-105 V/V | 100.026 V/V | ss_hot | 100.023-100.026 | whole circuit | 4ecfd63 |
+| gain | closed-loop gain, 2 mV step, 50 kOhm per side | 99.7-100.3 V/V | 100.026 V/V | ss_hot | 100.023-100.026 | whole circuit | 4ecfd63 |
+| offset_mc | residual input offset, \|mean\| + 3 sigma, 30 samples, clk 49.5 % high | +-50 uV | 17.1 uV | tt | samples -9.2 to +15.8 uV | whole circuit | 4ecfd63 |
+| offset_sys | systematic residual input offset | +-15 uV | 0.111 uV | ff_cold | 0.003-0.111 | whole circuit | 4ecfd63 |
+| noise | input noise floor, source excluded, estimate from .noise with the modulators parked | <= 60 nV/rtHz | 45.7 nV/rtHz | ss_hot | 34.8-45.7 | whole circuit | 4ecfd63 |
+| bw | -3 dB corner, modulators parked | 0.7-1.4 kHz | 0.777 kHz | ss_hot | 0.777-1.253 | whole circuit | 4ecfd63 |
+| settle | 2 mV step to 0.5 %, period-averaged output | <= 3 ms | 1.44 ms | ss_hot | 0.90-1.44 | whole circuit | 4ecfd63 |
+| limit_cycle | peak-to-peak of the period means over the last 1 ms, share of the step | <= 0.1 % | 0.0092 % | ss_cold | 0.0001-0.0092 | whole circuit | 4ecfd63 |
+| idd | vdd current, whole periods, 3.3 V | <= 40 uA | 26.2 uA | tt | | whole circuit | 4ecfd63 |
+| buf_pm | phase margin of each output buffer, divider and 5 pF | >= 60 deg | 119.3 deg | ff_cold | 119.3-131.9 | schematic | 4ecfd63 |
+| gm2_pm | phase margin of Gm2's local loop through both buffers | >= 60 deg | 89.3 deg | ff_cold | 89.3-89.9 | schematic | 4ecfd63 |
+| cmfb_pm | phase margin of Gm1's common-mode loop, loaded by C1 | >= 45 deg | 89.6 deg | ff_cold | 89.6-89.7 | schematic of Gm1, extracted preamplifier | 4ecfd63 |
+| model_gain | model against transistors on closed-loop gain | +-0.2 % | -0.016 % | ff_cold | -0.016 to -0.010 | model and whole circuit | 4ecfd63 |
+| logic_bench | failed checks of the clock-phase logic's self-checking bench | 0 | 0 | | 2108 checks | RTL on the kit's cell models | 4ecfd63 |
+| logic_reset | outputs unknown after reset | 0 | 0 | | 24 samples | RTL on the kit's cell models | 4ecfd63 |
+| flow_setup | worst setup slack, slow and fast corners, 5 % derate | >= 0 ns | 0.628 ns | slow | 0.628 (slow), 1.591 (fast) | routed logic | 4ecfd63 |
+| flow_hold | worst hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.284 ns | fast | 0.711 (slow), 0.284 (fast) | routed logic | 4ecfd63 |
+| flow_drc | routing violations | 0 | 0 | | | routed logic | 4ecfd63 |
+| nonlin (stretch) | nonlinearity over +-10 mV, share of full scale | <= 0.05 % | 4.0e-5 % | ss_hot | 2.8e-5 to 4.0e-5 | model | 4ecfd63 |
+| ripple (stretch) | chopper ripple at the output, peak | <= 1 mV | 0.0017 mV | ss_hot | 0.0010-0.0017 | whole circuit | 4ecfd63 |
 
 ### Project rows (signoff/odelia.toml)
 
 | row | quantity | limit | worst | at | over corners | netlist | run |
 |---|---|---|---|---|---|---|---|
-| fullscale_gain | (output at +10 mV - output at -10 mV) / 20 mV | 99.7-100.3 V/V | 100.026 V/V | ss_cold | 100.020-100.026 | whole circuit | 6bf4739 |
-| overload_recovery | from the release of 20 mV held 0.5 ms to 0.5 % of the -10 mV output | <= 3 ms | 1.92 ms | ss_cold | 1.22-1.92 | whole circuit | 6bf4739 |
-| startup | from vddc to 0.5 % of the +10 mV output | <= 3 ms | 1.78 ms | ss_hot | 1.22-1.78 | whole circuit | 6bf4739 |
-| fullscale_settled | last two 0.2 ms windows of each plateau agree | <= 0.05 % | 0.019 % | ss_cold | 0.010-0.019 | whole circuit | 6bf4739 |
-| startup_settled | the same on the powerup bench's plateau | <= 0.05 % | 0.021 % | ss_hot | 0.0001-0.021 | whole circuit | 6bf4739 |
-| ls_cross_dead | dead time at the switch gates, vdd 3.6 V with the corner's vddc | >= 2 ns | 4.52 ns | ff_cold | 4.52-7.87 | schematic | 6bf4739 |
-| clock_switching | every phase line swings rail to rail (1 = yes) | 1 | 1 | every corner | | schematic | 6bf4739 |
-| clock_dead | dead time at the switch gates, both edges | >= 2 ns | 4.52 ns | ff_cold | 4.52-7.87 | schematic | 6bf4739 |
-| nonov_dead_min | dead time at ph1/ph2, least | >= 3 ns | 3.92 ns | ff_cold | 3.92-7.35 | schematic | 6bf4739 |
-| nonov_dead_max | dead time at ph1/ph2, most | <= 10 ns | 7.51 ns | ss_cold | 4.04-7.51 | schematic | 6bf4739 |
-| offset_settled | the offset bench's two windows agree | +-1 uV | 0.011 uV | ff_cold | -0.009 to +0.011 | whole circuit | 6bf4739 |
-| offset_settled_mc | the same for every mismatch sample | +-1 uV | -0.47 uV | tt, sample 12 | -0.47 to +0.43 | whole circuit | 6bf4739 |
-| tran_zero_settled | the tran bench's zero reading, its two halves agree | +-1 uV | 0.037 uV | ff_cold | -0.009 to +0.037 | whole circuit | 6bf4739 |
-| preamp_gain (stretch) | preamplifier gain A | 15-18 V/V | 14.79 V/V, missed | ss_hot | 14.79-18.11 | extracted | 6bf4739 |
-| preamp_gmid (stretch) | gm/ID of a preamplifier input device | >= 20 /V | 18.1 /V, missed | ss_hot | 18.1-23.0 | extracted | 6bf4739 |
-| div_ratio | divider ratio 1/beta, the model's beta | 99.9-100.1 V/V | 100.00 V/V | every corner | | schematic | FINAL |
-| gm1_loop_gain (stretch) | Gm1's DC gain a1 = 2 Gm1 Rout1 | >= 3e4 | 3.9e5 | ss_hot | 3.9e5-4.5e5 | schematic | 6bf4739 |
-| gm1_chopped_offset (stretch) | Gm1's offset after its two matrices, \|mean\| + 3 sigma, 30 samples | +-300 uV | 11.7 uV | tt | | schematic | 6bf4739 |
-| buf_gbw (stretch) | output buffer gain-bandwidth | >= 100 kHz | 149 kHz | ss_hot | 149-258 | schematic | 6bf4739 |
-| gm2_offset (stretch) | Gm2's input offset a side, mean +- 3 sigma, 30 samples | +-10 mV | -6.5 to +6.0 mV | tt | | schematic | 6bf4739 |
-| gm2_gm (stretch) | Gm2 | 76-102 nS | 99.8 nS | ff_cold | 80.5-99.8 | schematic | 6bf4739 |
-| gm2_out_lo (stretch) | lowest common level with gmd within 10 % | <= 0.9 V | 0.47 V | ss_hot | 0.36-0.47 | schematic | 6bf4739 |
-| gm2_out_hi (stretch) | highest common level with gmd within 10 % | >= 2.1 V | 2.43 V | ss_cold | 2.43-3.12 | schematic | 6bf4739 |
+| fullscale_gain | (output at +10 mV - output at -10 mV) / 20 mV | 99.7-100.3 V/V | 100.026 V/V | ss_cold | 100.020-100.026 | whole circuit | 4ecfd63 |
+| overload_recovery | from the release of 20 mV held 0.5 ms to 0.5 % of the -10 mV output | <= 3 ms | 1.92 ms | ss_cold | 1.22-1.92 | whole circuit | 4ecfd63 |
+| startup | from vddc to 0.5 % of the +10 mV output | <= 3 ms | 1.78 ms | ss_hot | 1.22-1.78 | whole circuit | 4ecfd63 |
+| fullscale_settled | last two 0.2 ms windows of each plateau agree | <= 0.05 % | 0.019 % | ss_cold | 0.010-0.019 | whole circuit | 4ecfd63 |
+| startup_settled | the same on the powerup bench's plateau | <= 0.05 % | 0.021 % | ss_hot | 0.0001-0.021 | whole circuit | 4ecfd63 |
+| ls_cross_dead | dead time at the switch gates, vdd 3.6 V with the corner's vddc | >= 2 ns | 4.52 ns | ff_cold | 4.52-7.87 | schematic | 4ecfd63 |
+| clock_switching | every phase line swings rail to rail (1 = yes) | 1 | 1 | every corner | | schematic | 4ecfd63 |
+| clock_dead | dead time at the switch gates, both edges | >= 2 ns | 4.52 ns | ff_cold | 4.52-7.87 | schematic | 4ecfd63 |
+| nonov_dead_min | dead time at ph1/ph2, least | >= 3 ns | 3.92 ns | ff_cold | 3.92-7.35 | schematic | 4ecfd63 |
+| nonov_dead_max | dead time at ph1/ph2, most | <= 10 ns | 7.51 ns | ss_cold | 4.04-7.51 | schematic | 4ecfd63 |
+| offset_settled | the offset bench's two windows agree | +-1 uV | 0.011 uV | ff_cold | -0.009 to +0.011 | whole circuit | 4ecfd63 |
+| offset_settled_mc | the same for every mismatch sample | +-1 uV | -0.47 uV | tt, sample 12 | -0.47 to +0.43 | whole circuit | 4ecfd63 |
+| tran_zero_settled | the tran bench's zero reading, its two halves agree | +-1 uV | 0.037 uV | ff_cold | -0.009 to +0.037 | whole circuit | 4ecfd63 |
+| preamp_gain (stretch) | preamplifier gain A | 15-18 V/V | 14.79 V/V, missed | ss_hot | 14.79-18.11 | extracted | 4ecfd63 |
+| preamp_gmid (stretch) | gm/ID of a preamplifier input device | >= 20 /V | 18.1 /V, missed | ss_hot | 18.1-23.0 | extracted | 4ecfd63 |
+| div_ratio | divider ratio 1/beta, the model's beta | 99.9-100.1 V/V | 100.00 V/V | every corner | | schematic | 4ecfd63 |
+| gm1_loop_gain (stretch) | Gm1's DC gain a1 = 2 Gm1 Rout1 | >= 3e4 | 3.9e5 | ss_hot | 3.9e5-4.5e5 | schematic | 4ecfd63 |
+| gm1_chopped_offset (stretch) | Gm1's offset after its two matrices, \|mean\| + 3 sigma, 30 samples | +-300 uV | 11.7 uV | tt | | schematic | 4ecfd63 |
+| buf_gbw (stretch) | output buffer gain-bandwidth | >= 100 kHz | 149 kHz | ss_hot | 149-258 | schematic | 4ecfd63 |
+| gm2_offset (stretch) | Gm2's input offset a side, mean +- 3 sigma, 30 samples | +-10 mV | -6.5 to +6.0 mV | tt | | schematic | 4ecfd63 |
+| gm2_gm (stretch) | Gm2 | 76-102 nS | 99.8 nS | ff_cold | 80.5-99.8 | schematic | 4ecfd63 |
+| gm2_out_lo (stretch) | lowest common level with gmd within 10 % | <= 0.9 V | 0.47 V | ss_hot | 0.36-0.47 | schematic | 4ecfd63 |
+| gm2_out_hi (stretch) | highest common level with gmd within 10 % | >= 2.1 V | 2.43 V | ss_cold | 2.43-3.12 | schematic | 4ecfd63 |
 
 The preamplifier's gain and gm/ID miss the plan's window at ss_hot and ss_cold. With a constant
 bias current the weak-inversion gm follows 1/T, and no load length fits both ends (three attempts
@@ -226,11 +226,11 @@ takes its phases from the schematic netlists of odelia_nonov and odelia_ls.
 
 | row | quantity | limit | worst | at | over corners | netlist | run |
 |---|---|---|---|---|---|---|---|
-| drc | design rules, odelia_inmod and odelia_preamp | 0 errors | 0 | | | layout | 6bf4739 |
-| lvs | layout against schematic, both cells | match | match | | | layout | 6bf4739 |
-| preamp_gain | preamplifier gain A, ports at vcm, 0.5 pF per output | 15-18 V/V | 14.79 V/V, missed | ss_hot | 14.79-18.11 | extracted | 6bf4739 |
-| inmod_ron | worst on-resistance of the eight switches, nodes at 1.5 V | <= 500 Ohm | 475 Ohm | ss_hot | 177-475 | extracted | 6bf4739 |
-| inmod_charge | net differential charge into the 50 kOhm sources per clock edge | +-1 fC | -0.109 fC | ff_cold | -0.109 to +0.021 | extracted | 6bf4739 |
+| drc | design rules, odelia_inmod and odelia_preamp | 0 errors | 0 | | | layout | 4ecfd63 |
+| lvs | layout against schematic, both cells | match | match | | | layout | 4ecfd63 |
+| preamp_gain | preamplifier gain A, ports at vcm, 0.5 pF per output | 15-18 V/V | 14.79 V/V, missed | ss_hot | 14.79-18.11 | extracted | 4ecfd63 |
+| inmod_ron | worst on-resistance of the eight switches, nodes at 1.5 V | <= 500 Ohm | 475 Ohm | ss_hot | 177-475 | extracted | 4ecfd63 |
+| inmod_charge | net differential charge into the 50 kOhm sources per clock edge | +-1 fC | -0.109 fC | ff_cold | -0.109 to +0.021 | extracted | 4ecfd63 |
 
 The cells' areas are 1810 um2 (odelia_inmod) and 11363 um2 (odelia_preamp).
 
@@ -239,8 +239,8 @@ The cells' areas are 1810 um2 (odelia_inmod) and 11363 um2 (odelia_preamp).
 The plots are made by `make plots RUN=DIR` from the run folder of a `signoff run
 signoff/odelia.toml` (by default build/signoff/odelia). doc/plots/prep.tcl reads the run's tables
 and logs into build/plots, and the gnuplot scripts in doc/plots/ draw from those alone. A missing
-table stops the target. The five plots below were made from the CI run of 2026-12-23, commit
-6bf4739, and are committed with their generator.
+table stops the target. The five plots below were made from the CI run of 2026-12-24, commit
+4ecfd63, and are committed with their generator.
 
 ### Input noise
 

@@ -469,16 +469,20 @@ The four long benches run at trtol 15 (failure 25). The fullscale bench's short 
 corners every 0.2 us, failure 22) first covered 0.4 ms after the overload began and 0.4 ms after
 its release; from the preset start, 0.1 ms of each is enough: the four corners then run to their
 end with the same figures (gain_fs_vv, recovery_ms and drift_pct equal to the fifth digit;
-`signoff sim ... fullscale` at each corner, four at once, 470-533 s each). `.ci/run` on a clean clone with an empty HOME
-took 1329 s (2026-12-23, commit 2430922): 1265 s for `signoff run signoff/odelia.toml`, 52 s for
+`signoff sim ... fullscale` at each corner, four at once, 470-533 s each).
+
+`.ci/run` on a clean clone with an empty HOME took 1329 s (2026-12-23, commit 2430922): 1265 s for `signoff run signoff/odelia.toml`, 52 s for
 odelia_core, the rest building. signoff starts the runs in the order of the rows, the
 specification's first: the tran runs and the first offset samples start at once, the offset runs
 are done at 10.3 min, and the fullscale and powerup runs, placed first among the project's rows,
 start at 11.0-11.8 min and end by 20.5 min. The run before (commit f8a7339, 1.2 ms offset runs,
-4.5 ms tran and 6.5 ms fullscale runs at trtol 7) took 3385 s.
-The model bench adds about 10 core-minutes a sign-off (four corners of 130-160 s; figures of the runs
-of commit 5d54779, outside CI), against the 1329 s of the last CI run; its rows come after the
-specification's binding rows, and its effect on CI's wall time is not yet measured.
+4.5 ms tran and 6.5 ms fullscale runs at trtol 7) took 3385 s. With the model bench (3.8-4.9 min
+a corner), the logic bench (seconds) and the flow (1.5 min), all queued by the specification's
+rows ahead of the project's, CI took 2332 s at commit 7a50668 and 1768 s at commit 4ecfd63
+(2026-12-24, the fullscale bench's short steps cut to 0.2 ms): the same tran deck ran 12.1-18.8 min
+in the first of these and 8.4-9.7 min in the second, against 6.8-8.5 min at 2430922, so the
+machine's speed, not the benches, made most of the difference. At 4ecfd63 the fullscale and
+powerup runs start at 13.8-17.0 min and the spec check ends at 27.9 min.
 
 ## Numerical check of the offset's tolerance
 
