@@ -5,6 +5,8 @@
 # agree with its log exits 1 with no figure.
 # Usage: tclsh flow/run.tcl
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] meas odelia_meas.tcl]
+
 namespace eval flow {}
 
 # Violations left by the last iteration of detailed routing, from its log; the DRC report must
@@ -22,11 +24,7 @@ proc flow::violations {log report} {
 
 # The one number printed as "name = value".
 proc flow::figure {text name} {
-    set hits [regexp -all -inline -line "^$name = (\\S+)\\s*$" $text]
-    if {[llength $hits] != 2} {
-        error "the report printed [expr {[llength $hits] / 2}] lines '$name = ...', not one"
-    }
-    set value [lindex $hits 1]
+    set value [odelia_meas::printed $text $name "the report"]
     if {![string is double -strict $value]} { error "'$name = $value' is not a number" }
     return $value
 }

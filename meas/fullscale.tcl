@@ -30,7 +30,7 @@ if {[catch {
     set t [dict get $d time]
     set vod [dict get $d vod]
     set voc [dict get $d voc]
-    if {[lindex $t end] < $tend - 1e-9} { error "the record ends at [lindex $t end] s, before $tend s" }
+    odelia_meas::record_until $t $tend
 
     # plateaus and their drift, the recovery from the release
     lassign [odelia_meas::plateau_drift $t $vod $tover $window] pos drift_pos

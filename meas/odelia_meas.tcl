@@ -7,7 +7,7 @@ package provide odelia_meas 1.0
 
 namespace eval ::odelia_meas {
     namespace export read_table window_mean period_means settle_time pkpk ripple_peak phase_margin \
-        power_at power_integral fall_crossing plateau_drift settled_before table_path read_columns
+        power_at power_integral fall_crossing plateau_drift settled_before table_path read_columns printed record_until
 }
 
 # Read a table written by ngspice's wrdata with `set wr_vecnames` and `set wr_singlescale`:
@@ -128,6 +128,21 @@ proc ::odelia_meas::read_columns {file cols} {
         if {![dict exists $d $need]} { error "column $need is missing from $file" }
     }
     return $d
+}
+
+# A transient record must reach tend.
+proc ::odelia_meas::record_until {t tend} {
+    if {[lindex $t end] < $tend - 1e-9} { error "the record ends at [lindex $t end] s, before $tend s" }
+}
+
+# The one value printed as "name = value" in a command's output, as printed; who names the
+# printer in the error.
+proc ::odelia_meas::printed {text name who} {
+    set hits [regexp -all -inline -line "^$name = (\\S+)\\s*$" $text]
+    if {[llength $hits] != 2} {
+        error "$who printed [expr {[llength $hits] / 2}] lines '$name = ...', not one"
+    }
+    return [lindex $hits 1]
 }
 
 # A plateau ending at b: the mean of its last window and how far, as a share in %, it moved from

@@ -24,7 +24,7 @@ if {[catch {
     set d [odelia_meas::read_columns $file {time vod voc idd}]
     set t [dict get $d time]
     set vod [dict get $d vod]
-    if {[lindex $t end] < $tend - 1e-9} { error "the record ends at [lindex $t end] s, before $tend s" }
+    odelia_meas::record_until $t $tend
     lassign [odelia_meas::plateau_drift $t $vod $tend $window] pos drift
     set startup [odelia_meas::settled_before $t $vod 0.0 $tend $tvddc $pos $period $tol $window]
     set vocm [odelia_meas::window_mean $t [dict get $d voc] [expr {$tend - $window}] $tend]

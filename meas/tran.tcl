@@ -13,7 +13,7 @@ if {[catch {
     set d [odelia_meas::read_columns $file {time vod voc idd vtap}]
     set t [dict get $d time]
     set vod [dict get $d vod]
-    if {[lindex $t end] < $tend - 1e-9} { error "the record ends at [lindex $t end] s, before $tend s" }
+    odelia_meas::record_until $t $tend
     # zero reading: tzero to the step; plateau: the last 1 ms
     set zero  [odelia_meas::window_mean $t $vod $tzero $tstep]
     # the zero reading settled: its second half less its first, input-referred

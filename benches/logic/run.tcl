@@ -4,6 +4,8 @@
 # apply, a figure not printed) exits 1 with no figure.
 # Usage: tclsh benches/logic/run.tcl ?dir? ; dir defaults to $SIGNOFF_DIR, else build/logic.
 
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] meas odelia_meas.tcl]
+
 namespace eval logic {
     variable cells {sg13g2_inv_1 sg13g2_nor2_1 sg13g2_dlygate4sd3_1}
 
@@ -85,11 +87,7 @@ proc logic::instances {file} {
 
 # The one integer printed as "name = N" in a bench's output.
 proc logic::figure {text name} {
-    set hits [regexp -all -inline -line "^$name = (\\S+)\\s*$" $text]
-    if {[llength $hits] != 2} {
-        error "the bench printed [expr {[llength $hits] / 2}] lines '$name = ...', not one"
-    }
-    set value [lindex $hits 1]
+    set value [odelia_meas::printed $text $name "the bench"]
     if {![string is integer -strict $value] || $value < 0} {
         error "'$name = $value' is not a count"
     }
