@@ -15,7 +15,7 @@ PDK ?= ihp-sg13g2
 export PDK
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := odelia_nonov odelia_ls odelia_inmod odelia_preamp odelia_gm1 odelia_gm2 odelia_buf \
-         odelia_fbmod odelia_div odelia_bias
+         odelia_fbmod odelia_div odelia_bias odelia_gmbias odelia_pwr
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCH ?= tran
 CORNER ?= tt
@@ -37,7 +37,7 @@ all: netlist extracted
 	signoff sim signoff/odelia.toml offset --corner tt --samples 0
 
 CLOCKS := build/clk/tran.inc build/clk/offset.inc build/clk/fullscale.inc build/clk/powerup.inc \
-          build/clk/model.inc
+          build/clk/model.inc build/clk/level.inc build/clk/settings.inc
 
 netlist: $(NETLISTS) $(CLOCKS)
 
@@ -52,14 +52,15 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem --netlist_filename $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; cat build/xschem/$*.log; exit 1; }
 
-# The drawn core: Magic places the kit's devices and draws the wires, then EXTBlock goes onto the rppd.
+# The drawn cells: Magic places the kit's devices and draws the wires.
 layout: $(LAYOUTS)
 
-$(LAYOUTS) &: layout/core.tcl layout/extblock.py
-	@mkdir -p build/layout; rm -f $(LAYOUTS)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1
-	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "no layout of $$cell"; tail build/layout/magic.log; exit 1; }; done
-	$(PYTHON_EXE) layout/extblock.py build/layout/odelia_preamp.gds
+# each cell's script over the shared procedures; EXTBlock then goes onto the rppd of the cells that have them
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
+	@mkdir -p build/layout; rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { echo "no layout of $*"; tail build/layout/$*.log; exit 1; }
+	@if grep -q rppd layout/$*.tcl; then $(PYTHON_EXE) layout/extblock.py $@; fi
 
 # the drawn core as the whole circuit simulates it: Magic's extraction, parallel fingers merged
 extracted: $(EXTRACTED)

@@ -6,6 +6,7 @@ Vdd vdd 0 dc {vdd}
 Vddc vddc 0 dc {vddc}
 Vcm vcm 0 dc 1.5
 Iib vdd ibias dc 1u
+.include "settings.inc"
 
 * source: 50 kOhm per side, 2 pF of sensor and pad at each pin
 Vsp sp vcm dc 0 ac 0.5
@@ -19,7 +20,7 @@ Cpn inn 0 2p
 Vck ck 0 dc {vddc}
 Rck ck clk 1k
 
-Xamp inp inn outp outn vcm ibias clk vdd vddc 0 odelia
+Xamp inp inn outp outn vcm ibias clk pwr0 pwr1 vdd vddc 0 odelia
 Cop outp 0 5p
 Con outn 0 5p
 

@@ -126,7 +126,7 @@ if {$argc != 1} { puts stderr "usage: tclsh benches/clock_pwl.tcl OUTDIR"; exit 
 set out [lindex $argv 0]
 file mkdir $out
 
-foreach name {tran offset fullscale model} {
+foreach name {tran offset fullscale model level settings} {
     set fh [open_include $out $name "the $name bench's timing and clock"]
     write_clock $fh [timing::get $name tend] [timing::get $name thigh] [timing::get $name tstart]
     if {$name eq "fullscale"} {
@@ -138,7 +138,8 @@ foreach name {tran offset fullscale model} {
     close $fh
 }
 
-# powerup: vdd, ibias and vcm from 0 V over 10 us, vddc over tvddc-tvddc_full, with a corner every
+# powerup: vdd and vcm from 0 V over 10 us, ibias over tibias-tibias_full (after vdd, so that the
+# constant-gm cell starts from its zero state), vddc over tvddc-tvddc_full, with a corner every
 # 100 ns on each ramp; the core rail waits at 1 mV, not at exactly 0 V, since with every terminal of
 # the thin-oxide gates at exactly 0 V the simulation met a NaN during the vdd ramp. The clock's
 # high level follows vddc; Vhold's corners cover the start of the loop.
@@ -146,7 +147,7 @@ set fh [open_include $out powerup "the powerup bench's timing, supplies and cloc
 set on [timing::get powerup tvddc]
 set full [timing::get powerup tvddc_full]
 ramp_source $fh Vdd "vdd 0" 0 "{vdd}" 0 10e-6 100e-9
-ramp_source $fh Iib "vdd ibias" 0 1e-6 0 10e-6 100e-9
+ramp_source $fh Iib "vdd ibias" 0 1e-6 [timing::get powerup tibias] [timing::get powerup tibias_full] 100e-9
 ramp_source $fh Vcm "vcm 0" 0 1.5 0 10e-6 100e-9
 ramp_source $fh Vddc "vddc 0" 1e-3 "{vddc}" $on $full 100e-9
 write_clock $fh [timing::get powerup tend] [timing::get powerup thigh] [timing::get powerup tstart] "{vddc}" [list $on $full]

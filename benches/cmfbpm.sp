@@ -2,14 +2,14 @@
 Vdd vdd 0 dc {vdd}
 Iib ib 0 dc 1u
 Vcm vcm 0 dc 1.5
-Iibp ibp 0 dc 1u
+.include "blocks/preamp_bias.inc"
 Vp1 p1 0 dc {vdd}
 Vp1b p1b 0 dc 0
 Vp2 p2 0 dc 0
 Vp2b p2b 0 dc {vdd}
 * holds only the difference of c1p and c1n, which has no DC point of its own
 Vfl c1p c1n dc 0
-Xpre vcm vcm vcm vcm ip in ibp vdd 0 odelia_preamp
+Xpre vcm vcm vcm vcm ip in ibpre en1 en1b en2 en2b vdd 0 odelia_preamp
 Xdut ip in c1p c1n vcm cmo cmi ib p1 p1b p2 p2b vdd 0 odelia_gm1
 * loop broken for AC only
 Lbr cmo cmi 1G

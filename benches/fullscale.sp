@@ -11,6 +11,7 @@ Vdd vdd 0 dc {vdd}
 Vddc vddc 0 dc {vddc}
 Vcm vcm 0 dc 1.5
 Iib vdd ibias dc 1u
+.include "settings.inc"
 
 * source: 50 kOhm per side, 2 pF of sensor and pad at each pin; +10 mV from the start, the
 * overload over tover-trelease, then -10 mV
@@ -26,7 +27,7 @@ Cpn inn 0 2p
 .include "../build/clk/fullscale.inc"
 Rck ckp clk 1k
 
-Xamp inp inn outp outn vcm ibias clk vdd vddc 0 odelia
+Xamp inp inn outp outn vcm ibias clk pwr0 pwr1 vdd vddc 0 odelia
 Cop outp 0 5p
 Con outn 0 5p
 

@@ -16,9 +16,10 @@ Rsn vcm inn 50k noisy=0
 Cpp inp 0 2p
 Cpn inn 0 2p
 Iib vdd ibias dc 1u
+.include "settings.inc"
 Vck ck 0 dc {vddc}
 Rck ck clk 1k
-Xamp inp inn outp outn vcm ibias clk vdd vddc 0 odelia
+Xamp inp inn outp outn vcm ibias clk pwr0 pwr1 vdd vddc 0 odelia
 * a start for the operating point: the clock parked in p1, the integrators and outputs at vcm
 .nodeset v(xamp.ph1)={vddc} v(xamp.ph2)=0 v(xamp.p1)={vdd} v(xamp.p1b)=0 v(xamp.p2)=0 v(xamp.p2b)={vdd}
 + v(xamp.c1p)=1.5 v(xamp.c1n)=1.5 v(xamp.c2p)=1.5 v(xamp.c2n)=1.5 v(outp)=1.5 v(outn)=1.5

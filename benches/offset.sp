@@ -9,6 +9,7 @@ Vdd vdd 0 dc {vdd}
 Vddc vddc 0 dc {vddc}
 Vcm vcm 0 dc 1.5
 Iib vdd ibias dc 1u
+.include "settings.inc"
 
 * source: zero input through 50 kOhm per side, 2 pF of sensor and pad at each pin
 Rsp vcm inp 50k
@@ -20,7 +21,7 @@ Cpn inn 0 2p
 .include "../build/clk/offset.inc"
 Rck ckp clk 1k
 
-Xamp inp inn outp outn vcm ibias clk vdd vddc 0 odelia
+Xamp inp inn outp outn vcm ibias clk pwr0 pwr1 vdd vddc 0 odelia
 Cop outp 0 5p
 Con outn 0 5p
 

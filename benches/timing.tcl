@@ -21,13 +21,22 @@ namespace eval timing {
     # 3 ms, the ringing of the slowest corner's recovery
     dict set bench fullscale {thigh 10.0e-6 tstart 5.0e-6 tover 0.5e-3 trelease 1.0e-3 tend 4.0e-3}
 
-    # model: the model bench's transistor check at one DC input from the preset; the output's mean
-    # over tw2-tend, and its move from the window tw1-tw2 before
-    dict set bench model {thigh 10.0e-6 tstart 5.0e-6 tw1 0.1e-3 tw2 0.2e-3 tend 0.3e-3}
+    # model: the model bench's transistor step, zero over tzero-tstep, the 2 mV step at tstep, the
+    # record to 0.5 ms past the slowest corner's settling (the final value comes from a level run);
+    # the model itself runs on to tend_model for its own final value
+    dict set bench model {thigh 10.0e-6 tstart 5.0e-6 tzero 0.1e-3 tstep 0.2e-3 tend 2.2e-3 tend_model 4.2e-3}
 
-    # powerup: vdd, ibias and vcm rise over 0-10 us, vddc over tvddc-tvddc_full; the clock follows
-    # vddc; +10 mV throughout
-    dict set bench powerup {thigh 10.0e-6 tstart 0 tvddc 62e-6 tvddc_full 67e-6 tend 3.0e-3}
+    # level: one DC input from the preset (gain bench, the model bench's other settings); the
+    # output's mean over tw2-tend, and its move from the window tw1-tw2 before
+    dict set bench level {thigh 10.0e-6 tstart 5.0e-6 tw1 0.1e-3 tw2 0.2e-3 tend 0.3e-3}
+
+    # settings: a 2 mV input from the preset in the default setting, then ln at tln, lp at tlp and
+    # the default again at tdefault
+    dict set bench settings {thigh 10.0e-6 tstart 5.0e-6 tln 0.3e-3 tlp 1.8e-3 tdefault 3.3e-3 tend 4.8e-3}
+
+    # powerup: vdd and vcm rise over 0-10 us, ibias over tibias-tibias_full, vddc over
+    # tvddc-tvddc_full; the clock follows vddc; +10 mV throughout
+    dict set bench powerup {thigh 10.0e-6 tstart 0 tibias 50e-6 tibias_full 60e-6 tvddc 62e-6 tvddc_full 67e-6 tend 3.0e-3}
 
     # the share of each period in p1, which the preset weighs the two phases with
     proc p1_share {name} {

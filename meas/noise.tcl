@@ -20,10 +20,9 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here odelia_meas.tcl]
 
-# Not chopped: Gm2, the buffers, the bias outputs that feed them (odelia_bias MO3 to MO5 are
-# ib_gm2, ib_bufp and ib_bufn), and Gm1's cascodes with the stacks that bias their gates.
-# Everything else is chopped with the front end.
-set back_blocks {xgm2 xbufp xbufn xbias.xmo3 xbias.xmo4 xbias.xmo5
+# Not chopped: Gm2, the buffers, the bias outputs that feed them, and Gm1's cascodes with the
+# stacks that bias their gates. Everything else is chopped with the front end.
+set back_blocks {xgm2 xbufp xbufn xbias.xmgm2 xbias.xmbufp xbias.xmbufn
     xgm1.xmncp xgm1.xmncn xgm1.xmpcp xgm1.xmpcn
     xgm1.xmpbn xgm1.xmbn1 xgm1.xmbn2 xgm1.xmbq1 xgm1.xmbq2 xgm1.xmbp1 xgm1.xmbp2}
 

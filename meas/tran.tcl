@@ -30,11 +30,14 @@ if {[catch {
     set idd [odelia_meas::window_mean $t [dict get $d idd] [expr {$tend - 1e-3}] $tend]
     set ripple [odelia_meas::ripple_peak $t $vod [expr {$tend - 1e-3}] $period $tend]
     set vocm [odelia_meas::window_mean $t [dict get $d voc] [expr {$tend - 1e-3}] $tend]
-    # taps over the last period: mean, and the step between its two halves
+    # taps over the last whole period of the bench's clock: mean, and p2's mean less p1's
     set vt [dict get $d vtap]
-    set t0 [expr {$tend - $period}]; set th [expr {$tend - $period / 2}]
-    set tap [odelia_meas::window_mean $t $vt $t0 $tend]
-    set tap_step [expr {[odelia_meas::window_mean $t $vt $th $tend] - [odelia_meas::window_mean $t $vt $t0 $th]}]
+    set tstart [timing::get tran tstart]
+    set tp1 [expr {floor(($tend + $tstart) / $period + 1e-9) * $period - $tstart - $period}]
+    set tp2 [expr {$tp1 + [timing::get tran thigh]}]
+    set tpe [expr {$tp1 + $period}]
+    set tap [odelia_meas::window_mean $t $vt $tp1 $tpe]
+    set tap_step [expr {[odelia_meas::window_mean $t $vt $tp2 $tpe] - [odelia_meas::window_mean $t $vt $tp1 $tp2]}]
 } err]} {
     puts stderr "tran.tcl: $err"
     exit 1

@@ -14,19 +14,22 @@ module odelia #(
     input  real  vcm,
     input  real  ibias,
     input  logic clk,
+    input  logic pwr0, pwr1,         // the preamplifier's setting: k = 2 - pwr0 + 2 pwr1 units on
     input  real  vdd, vddc, vss
 );
     localparam real PI = 3.14159265358979;
-    localparam int  NP = 23;
+    localparam int  NP = 29;
     string names [NP] = '{
         "rs", "c_pin", "c_in_a", "c_in_b", "r_tap", "c_tap", "beta", "a_a", "a_b",
-        "gm1", "rout1", "rout1_fs", "v1_fs", "c1", "v1_range", "gm2", "rout2", "c2", "v2_bottom", "v2_top",
+        "a_a_lp", "a_b_lp", "a_a_ln", "a_b_ln", "a_a_k3", "a_b_k3", "gm1", "rout1", "rout1_fs", "v1_fs", "c1", "v1_range", "gm2", "rout2", "c2", "v2_bottom", "v2_top",
         "gbw", "vo_bottom", "vo_top"};
 
     real value [NP];
 
     // sensor and pins, preamp ports, divider taps
-    real rs, c_pin, c_in_a, c_in_b, r_tap, c_tap, beta, a_a, a_b;
+    real rs, c_pin, c_in_a, c_in_b, r_tap, c_tap, beta;
+    // preamplifier gains of ports A and B, by setting: default, lp, ln, k3
+    real gain_a [4], gain_b [4], a_a, a_b;
     // integrators and buffers
     real gm1, rout1, rout1_fs, v1_fs, k1, c1, v1_range, gm2, rout2, c2, v2_bottom, v2_top, gbw, vo_bottom, vo_top;
 
@@ -75,7 +78,10 @@ module odelia #(
         end
         rs = get("rs");       c_pin = get("c_pin"); c_in_a = get("c_in_a"); c_in_b = get("c_in_b");
         r_tap = get("r_tap"); c_tap = get("c_tap"); beta = get("beta");
-        a_a = get("a_a");     a_b = get("a_b");
+        gain_a[0] = get("a_a");    gain_b[0] = get("a_b");
+        gain_a[1] = get("a_a_lp"); gain_b[1] = get("a_b_lp");
+        gain_a[2] = get("a_a_ln"); gain_b[2] = get("a_b_ln");
+        gain_a[3] = get("a_a_k3"); gain_b[3] = get("a_b_k3");
         gm1 = get("gm1");     rout1 = get("rout1"); c1 = get("c1");         v1_range = get("v1_range");
         rout1_fs = get("rout1_fs");                 v1_fs = get("v1_fs");
         gm2 = get("gm2");     rout2 = get("rout2"); c2 = get("c2");
@@ -85,7 +91,10 @@ module odelia #(
         ready = 1;
     end
 
-    // supplies and bias, as the block figures were measured
+    // supplies, bias and settings pins, as the block figures were measured
+    always @(pwr0, pwr1)
+        if (ready && (pwr0 !== 1'b0 && pwr0 !== 1'b1 || pwr1 !== 1'b0 && pwr1 !== 1'b1))
+            $warning("odelia: pwr0 %b, pwr1 %b: an unknown pin is taken as 0", pwr0, pwr1);
     always @(vdd, vddc, ibias)
         if (!warned && (vdd < 3.0 || vdd > 3.6 || vddc < 1.08 || vddc > 1.32 || !(ibias > 0.0))) begin
             $warning("odelia: vdd %g V, vddc %g V, ibias %g A: the block figures hold at 3.0-3.6 V, 1.08-1.32 V, 1 uA",
@@ -106,6 +115,7 @@ module odelia #(
     real k_sa, k_sb, k_ta, k_tb, m_sa, m_sb, m_ta, m_tb, k_o, v, tp, tn, vpre, i1;
     real ap_m, an_m, bp_m, bn_m;
     bit  p1;
+    bit  [1:0] setting;
 
     // the step at (k + 1/2) h carries the state over [k h, (k + 1) h]; the clock's edges fall on
     // that grid, so each step lies in one phase
@@ -123,6 +133,9 @@ module odelia #(
         c1p = vcm; c1n = vcm; c2p = vcm; c2n = vcm; op = vcm; on = vcm;
         forever begin
             p1 = (clk === 1'b1);
+            setting = {pwr1 === 1'b1, pwr0 === 1'b1};
+            a_a = gain_a[setting];
+            a_b = gain_b[setting];
 
             // divider: each tap at beta of its output's distance from vcm, static across the phases
             tp = vcm + beta * (op - vcm);

@@ -1,6 +1,7 @@
 // Stimulus of the model: the sensor's differential voltage about vcm as a piecewise-linear source
-// (+stim=FILE, lines "time volts"), the chopping clock and a record of the outputs (+record=FILE,
-// every trec). The model bench gives every plusarg; a missing one stops the run.
+// (+stim=FILE, lines "time volts"), the chopping clock, the setting (+pwr0, +pwr1) and a record of
+// the outputs (+record=FILE, every trec). The model bench gives every plusarg; a missing one stops
+// the run.
 `timescale 1ns / 1ps
 
 module odelia_tb;
@@ -8,13 +9,13 @@ module odelia_tb;
     parameter real STEP = 100e-9;
 
     real  inp, inn, outp, outn, vcm, ibias, vdd, vddc, vss, vin;
-    logic clk;
+    logic clk, pwr0, pwr1;
     real  period, thigh, tstart, tend, trec;
     real  pt[$], pv[$];
     string stim, record;
 
     odelia #(.SWAP(SWAP), .STEP(STEP)) dut (.inp(inp), .inn(inn), .outp(outp), .outn(outn), .vcm(vcm), .ibias(ibias),
-                               .clk(clk), .vdd(vdd), .vddc(vddc), .vss(vss));
+                               .clk(clk), .pwr0(pwr0), .pwr1(pwr1), .vdd(vdd), .vddc(vddc), .vss(vss));
 
     assign inp = vcm + vin / 2.0;
     assign inn = vcm - vin / 2.0;
@@ -37,6 +38,7 @@ module odelia_tb;
         period = need("period");  thigh = need("thigh");  tstart = need("tstart");
         tend = need("tend");      trec = need("trec");
         vcm = need("vcm");        ibias = need("ibias");  vdd = need("vdd");  vddc = need("vddc");
+        pwr0 = need("pwr0") != 0.0;  pwr1 = need("pwr1") != 0.0;
         vss = 0.0;
         if (!$value$plusargs("stim=%s", stim)) $fatal(1, "odelia_tb: no +stim=FILE");
         if (!$value$plusargs("record=%s", record)) $fatal(1, "odelia_tb: no +record=FILE");

@@ -237,7 +237,8 @@ test table-missing {a missing file fails} -body {
 
 # --- meas/tran.tcl end to end -------------------------------------------------------------------------
 # A synthetic record on the bench's timing (benches/timing.tcl): zero reading 10 mV (an offset of
-# 100 uV), a step of 200 mV with a 300 us time constant at tstep, a +-1 mV chopper square wave,
+# 100 uV), a step of 200 mV with a 300 us time constant at tstep, a +-1 mV chopper square wave in
+# the bench's own phases (+ in p1, from tstart into the first p1),
 # 21 uA, CM 1.5 V, taps at beta times the output (the square wave's edges are linear over one
 # 0.125 us sample, so its half-period means are 1.25% short). zslope adds a ramp of that many V/s
 # to the zero reading from tzero on.
@@ -246,13 +247,16 @@ proc write_tran {file args} {
     dict with o {}
     set tstep [timing::get tran tstep]
     set tzero [timing::get tran tzero]
+    set tstart [timing::get tran tstart]
+    set thigh [timing::get tran thigh]
+    set period $timing::period
     set cols {time vod voc idd vtap}
     set fh [open $file w]
     puts $fh [join [lsearch -all -inline -not -exact $cols $drop] " "]
     set npt [expr {int(round([timing::get tran tend] / 0.125e-6))}]
     for {set i 0} {$i <= $npt} {incr i} {
         set t [expr {$i * 0.125e-6}]
-        set ph [expr {fmod($t, 20e-6) < 10e-6 ? 1e-3 : -1e-3}]
+        set ph [expr {fmod($t + $tstart, $period) < $thigh ? 1e-3 : -1e-3}]
         set v [expr {0.01 + ($t > $tstep ? 0.2*(1 - exp(-($t - $tstep)/300e-6)) : 0) + $ph}]
         if {$t > $tzero && $t <= $tstep} { set v [expr {$v + $zslope * ($t - $tzero)}] }
         set row [dict create time $t vod $v voc 1.5 idd 21e-6 vtap [expr {0.01*$v}]]
@@ -504,13 +508,15 @@ test fullscale-missing-column {a record without the supply current fails} -body 
 } -returnCodes error -match glob -result {*column idd is missing*}
 
 # The powerup bench on its timing: 0 V until tvddc, then an exponential start-up to +0.998 V (tau
-# ts, 120 us) with a +-1 mV chopper square wave; slope adds a ramp to the last 0.4 ms.
+# ts, 120 us) with a +-1 mV chopper square wave; slope adds a ramp to the last 0.4 ms. The
+# constant-gm cell's Rb voltage is 0 until tibias, then rises to 90 mV with tau tb (3 us).
 proc write_powerup {file args} {
-    set o [dict merge [list ts 120e-6 slope 0 drop {} tend [timing::get powerup tend]] $args]
+    set o [dict merge [list ts 120e-6 tb 3e-6 slope 0 drop {} tend [timing::get powerup tend]] $args]
     dict with o {}
     set ton [timing::get powerup tvddc]
+    set tib [timing::get powerup tibias]
     set tfull [timing::get powerup tend]
-    set cols {time vod voc idd}
+    set cols {time vod voc idd vrb}
     set fh [open $file w]
     puts $fh [join [lsearch -all -inline -not -exact $cols $drop] " "]
     set npt [expr {int(round($tend / 0.25e-6))}]
@@ -523,22 +529,34 @@ proc write_powerup {file args} {
             set v [expr {0.998 * (1 - exp(-($t - $ton) / $ts))}]
             if {$t > $tfull - 0.4e-3} { set v [expr {$v + $slope * ($t - $tfull + 0.4e-3)}] }
         }
-        set row [dict create time $t vod [expr {$v + $ph}] voc 1.5 idd 23e-6]
+        set vrb [expr {$t <= $tib || $tb == 0 ? 0.0 : 0.09 * (1 - exp(-($t - $tib) / $tb))}]
+        set row [dict create time $t vod [expr {$v + $ph}] voc 1.5 idd 23e-6 vrb $vrb]
         set out {}
         foreach c $cols { if {$c ne $drop} { lappend out [dict get $row $c] } }
         puts $fh [join $out " "]
     }
     close $fh
 }
-test powerup-known {powerup.tcl on a known record: start-up as its closed form, the plateau, 23 uA} -body {
+test powerup-known {powerup.tcl on a known record: start-up as its closed form, the plateau, 23 uA, the bias cell in 3 ln 20 us} -body {
     set f [file join $tmp powerup_known.dat]
     write_powerup $f
     set r [figs_of powerup.tcl $f]
     set su [expr {1e3 * [expsettle_from [timing::get powerup tvddc] 120e-6 20e-6 0.005]}]
     list [near [dict get $r startup_ms] $su 1e-6] [expr {$su > 0.55 && $su < 0.75}] \
          [near [dict get $r plateau_pos_v] 0.998 1e-4] [near [dict get $r idd_ua] 23 1e-6] \
-         [expr {[dict get $r drift_pct] < 1e-4}]
-} -result {1 1 1 1 1}
+         [expr {[dict get $r drift_pct] < 1e-4}] [near [dict get $r gmbias_startup_us] [expr {3 * log(20)}] 0.3]
+} -result {1 1 1 1 1 1}
+test powerup-gmbias-slow {a bias cell four times slower takes four times as long} -body {
+    set f [file join $tmp powerup_gmbias_slow.dat]
+    write_powerup $f tb 12e-6
+    set r [figs_of powerup.tcl $f]
+    near [dict get $r gmbias_startup_us] [expr {12 * log(20)}] 0.3
+} -result 1
+test powerup-gmbias-dead {a bias cell that never starts fails} -body {
+    set f [file join $tmp powerup_gmbias_dead.dat]
+    write_powerup $f tb 0
+    figs_of powerup.tcl $f
+} -returnCodes error -match glob -result {*carries no current*}
 test powerup-slower {twice the time constant: start-up as its closed form} -body {
     set f [file join $tmp powerup_slow.dat]
     write_powerup $f ts 240e-6
@@ -571,6 +589,98 @@ test fullscale-no-file {no record fails} -body {
 } -returnCodes error -match glob -result {*cannot read*}
 test powerup-no-file {no record fails} -body {
     figs_of powerup.tcl [file join $tmp nothing.dat]
+} -returnCodes error -match glob -result {*cannot read*}
+
+# The settings bench on its timing: the output 0.2 V from the preset, then after each change of
+# setting (ln, lp, default) a dip to 98% that recovers with that segment's tau, a +-1 mV chopper
+# square wave throughout; each segment settles at its own level (out); sine adds a 0.5 kHz wave of
+# that amplitude to the last segment; delays holds a segment's dip that long before it recovers.
+proc write_settings {file args} {
+    set o [dict merge {taus {ln 100e-6 lp 150e-6 default 50e-6} out {ln 0.2002 lp 0.1999 default 0.2001}
+                       delays {ln 0 lp 0 default 0} sine 0 drop {} tend {}} $args]
+    dict with o {}
+    if {$tend eq ""} { set tend [timing::get settings tend] }
+    set changes {}
+    foreach n {ln lp default} { lappend changes $n [timing::get settings t$n] }
+    set cols {time vod idd}
+    set fh [open $file w]
+    puts $fh [join [lsearch -all -inline -not -exact $cols $drop] " "]
+    set npt [expr {int(round($tend / 0.25e-6))}]
+    for {set i 0} {$i <= $npt} {incr i} {
+        set t [expr {$i * 0.25e-6}]
+        set v 0.2
+        foreach {n tc} $changes {
+            if {$t > $tc} {
+                set x [expr {max(0.0, $t - $tc - [dict get $delays $n])}]
+                set v [expr {[dict get $out $n] * (1 - 0.02 * exp(-$x / [dict get $taus $n]))}]
+                if {$n eq "default"} { set v [expr {$v + $sine * sin(2 * acos(-1) * 2500 * ($t - $tc))}] }
+            }
+        }
+        set ph [expr {fmod($t, 20e-6) < 10e-6 ? 1e-3 : -1e-3}]
+        set row [dict create time $t vod [expr {$v + $ph}] idd 30e-6]
+        set line {}
+        foreach c $cols { if {$c ne $drop} { lappend line [dict get $row $c] } }
+        puts $fh [join $line " "]
+    }
+    close $fh
+}
+# the first period's mean of the dip, % of the output: 2% tau/P (1 - exp(-P/tau))
+proc settings_peak {tau} { expr {2.0 * $tau / 20e-6 * (1 - exp(-20e-6 / $tau))} }
+proc settings_back {name tau} { expr {1e3 * [expsettle_back [timing::get settings t$name] $tau 20e-6 0.005 0.98]} }
+test settings-known {settings.tcl on a known record: each recovery and first-period dip as its closed form, lp the worst, the levels} -body {
+    set f [file join $tmp settings_known.dat]
+    write_settings $f
+    set r [figs_of settings.tcl $f]
+    list [near [dict get $r recovery_ln_ms] [settings_back ln 100e-6] 1e-6] \
+         [near [dict get $r recovery_lp_ms] [settings_back lp 150e-6] 1e-6] \
+         [near [dict get $r recovery_default_ms] [settings_back default 50e-6] 1e-6] \
+         [near [dict get $r settings_recovery_ms] [settings_back lp 150e-6] 1e-6] \
+         [near [dict get $r out_lp_v] 0.1999 1e-6] [near [dict get $r idd_ln_ua] 30 1e-6] \
+         [expr {[dict get $r settings_drift_pct] < 1e-3 && [dict get $r settings_cycle_pct] < 5e-3}] \
+         [near [dict get $r peak_ln_pct] [settings_peak 100e-6] 0.02] \
+         [near [dict get $r settings_peak_pct] [settings_peak 150e-6] 0.02]
+} -result {1 1 1 1 1 1 1 1 1}
+test settings-worst-first {the slowest recovery first (ln) is the worst too} -body {
+    set f [file join $tmp settings_first.dat]
+    write_settings $f taus {ln 150e-6 lp 50e-6 default 100e-6}
+    set r [figs_of settings.tcl $f]
+    near [dict get $r settings_recovery_ms] [settings_back ln 150e-6] 1e-6
+} -result 1
+test settings-cycle {a 0.1 mV wave at 2.5 kHz in the last segment: 0.1% peak to peak of its output} -body {
+    set f [file join $tmp settings_cycle.dat]
+    write_settings $f sine 0.1e-3
+    set r [figs_of settings.tcl $f]
+    near [dict get $r settings_cycle_pct] 0.1 0.01
+} -result 1
+test settings-unsettled {a dip held 1.3 ms, past the start of its segment's windows, fails} -body {
+    set f [file join $tmp settings_unsettled.dat]
+    write_settings $f taus {ln 100e-6 lp 10e-6 default 50e-6} delays {ln 0 lp 1.3e-3 default 0}
+    figs_of settings.tcl $f
+} -returnCodes error -match glob -result {*has not settled*}
+# lp recovering with tau 1 ms: its last two windows' means differ as the closed form's
+test settings-drift {a segment still moving sets settings_drift_pct} -body {
+    set f [file join $tmp settings_drift.dat]
+    write_settings $f taus {ln 100e-6 lp 1e-3 default 50e-6}
+    set r [figs_of settings.tcl $f]
+    set te [expr {[timing::get settings tdefault] - [timing::get settings tlp]}]
+    # mean of 1 - 0.02 exp(-x / tau) over [a, b]
+    set m [lmap {a b} [list [expr {$te - 0.4e-3}] [expr {$te - 0.2e-3}] [expr {$te - 0.2e-3}] $te] {
+        expr {1 - 0.02 * 1e-3 * (exp(-$a / 1e-3) - exp(-$b / 1e-3)) / ($b - $a)}
+    }]
+    near [dict get $r settings_drift_pct] [expr {100 * ([lindex $m 1] - [lindex $m 0]) / [lindex $m 1]}] 0.002
+} -result 1
+test settings-short {a record cut short fails} -body {
+    set f [file join $tmp settings_short.dat]
+    write_settings $f tend [expr {[timing::get settings tend] - 0.5e-3}]
+    figs_of settings.tcl $f
+} -returnCodes error -match glob -result {*before*s*}
+test settings-missing-column {a record without the supply current fails} -body {
+    set f [file join $tmp settings_noidd.dat]
+    write_settings $f drop idd
+    figs_of settings.tcl $f
+} -returnCodes error -match glob -result {*column idd is missing*}
+test settings-no-file {no record fails} -body {
+    figs_of settings.tcl [file join $tmp nothing.dat]
 } -returnCodes error -match glob -result {*cannot read*}
 
 cleanupTests

@@ -125,7 +125,8 @@ test spice-number-bad {a word that is no number fails} -body {
 # a parameter set with every name: the tt figures, the bench's source, the others round numbers
 proc tt_params {} {
     dict create rs 50e3 c_pin 2.05e-12 c_in_a 1.32e-12 c_in_b 1.33e-12 r_tap 4.92e3 c_tap 60e-15 \
-        beta [tt beta] a_a [tt a] a_b [tt a] gm1 [tt gm1] rout1 [tt rout1] rout1_fs 278.11e9 v1_fs 0.5 c1 [tt c1] v1_range 1.2 \
+        beta [tt beta] a_a [tt a] a_b [tt a] a_a_lp [tt a] a_b_lp [tt a] a_a_ln [tt a] a_b_ln [tt a] \
+        a_a_k3 [tt a] a_b_k3 [tt a] gm1 [tt gm1] rout1 [tt rout1] rout1_fs 278.11e9 v1_fs 0.5 c1 [tt c1] v1_range 1.2 \
         gm2 [tt gm2] rout2 21.5e9 c2 [tt c2] v2_bottom 0.4 v2_top 0.48 gbw 198e3 vo_bottom 0.12 vo_top 0.56
 }
 proc write_text {name text} {
@@ -140,7 +141,7 @@ odelia_model::write_params $good [tt_params] {"test parameters"}
 test params-round-trip {what write_params writes, read_params reads back} -body {
     set p [odelia_model::read_params $good]
     list [llength [dict keys $p]] [rel [dict get $p gm1] [tt gm1] 1e-9] [rel [dict get $p c_tap] 60e-15 1e-9]
-} -result {23 1 1}
+} -result {29 1 1}
 test params-missing-file {a missing file fails} -body {
     odelia_model::read_params [file join $work no_such_params.txt]
 } -returnCodes error -match glob -result {*cannot read*}
@@ -170,14 +171,15 @@ proc compile {swap} {
     exec iverilog -g2012 -Podelia_tb.SWAP=$swap -o $vvp [file join $::root model odelia.sv] [file join $::root model odelia_tb.sv]
     return $vvp
 }
-# runs the model on a constant input vin from t = 0 to tend; returns its exit code and output, and
-# the mean of vod over the last 0.5 ms
-proc model {vvp params vin tend} {
+# runs the model on a constant input vin from t = 0 to tend in the setting of pins pwr0 and pwr1;
+# returns its exit code and output, and the mean of vod over the last 0.5 ms
+proc model {vvp params vin tend {pwr0 0} {pwr1 0}} {
     set stim [write_text stim.txt "0 $vin\n$tend $vin\n"]
     set rec [file join $::work rec.dat]
     file delete $rec
     set code [catch {exec vvp -n $vvp +odelia_params=$params +stim=$stim +record=$rec +period=20e-6 \
-                         +thigh=10e-6 +tstart=5e-6 +tend=$tend +trec=1e-6 +vcm=1.5 +ibias=1e-6 +vdd=3.3 +vddc=1.2} out]
+                         +thigh=10e-6 +tstart=5e-6 +tend=$tend +trec=1e-6 +vcm=1.5 +ibias=1e-6 +vdd=3.3 +vddc=1.2 \
+                         +pwr0=$pwr0 +pwr1=$pwr1} out]
     set mean {}
     if {!$code} {
         set d [odelia_meas::read_columns $rec {time vod}]
@@ -210,5 +212,25 @@ test model-source-rc {2 mV held: port swapping gives the static gain; classic ch
     list $c1 $c0 [rel [expr {$swap / 2e-3}] [odelia_model::closed_gain [dict get $p beta] $t] 2e-5] \
          [rel [expr {$chop / $swap - 1}] $eq 0.02]
 } -result {0 0 1 1}
+# the low-power setting's A a quarter of the others': its loop gain T, and the static gain with
+# it, falls in that setting alone (by 4.4e-5); a quarter of A also slows the loop, hence 16 ms
+test model-setting {the pins choose the setting's preamplifier gain} -body {
+    set p [dict replace [tt_params] a_a_lp [expr {[tt a] / 4}] a_b_lp [expr {[tt a] / 4}]]
+    set f [file join $work lp_params.txt]
+    odelia_model::write_params $f $p {"test parameters, low power's A a quarter"}
+    lassign [model $vvp1 $f 2e-3 16e-3 1 0] c1 o1 lp
+    lassign [model $vvp1 $f 2e-3 16e-3 0 1] c2 o2 ln
+    set g_lp [odelia_model::closed_gain [dict get $p beta] \
+        [odelia_model::loop_gain [dict get $p a_a_lp] [dict get $p gm1] [dict get $p rout1] [dict get $p beta]]]
+    set g_ln [odelia_model::closed_gain [dict get $p beta] \
+        [odelia_model::loop_gain [dict get $p a_a_ln] [dict get $p gm1] [dict get $p rout1] [dict get $p beta]]]
+    list $c1 $c2 [rel [expr {$lp / 2e-3}] $g_lp 5e-6] [rel [expr {$ln / 2e-3}] $g_ln 5e-6] [expr {$g_ln / $g_lp - 1 > 3e-5}]
+} -result {0 0 1 1 1}
+test model-missing-pin {the model stops without a setting pin} -body {
+    set stim [write_text stim.txt "0 0\n0.1e-3 0\n"]
+    catch {exec vvp -n $vvp1 +odelia_params=$good +stim=$stim +record=[file join $work rec.dat] +period=20e-6 \
+               +thigh=10e-6 +tstart=5e-6 +tend=0.1e-3 +trec=1e-6 +vcm=1.5 +ibias=1e-6 +vdd=3.3 +vddc=1.2 +pwr0=0} out
+    set out
+} -match glob -result {*no +pwr1=*}
 
 cleanupTests

@@ -8,29 +8,26 @@ V {}
 S {}
 E {}
 L 4 -60 0 60 0 {}
-L 4 -60 160 60 160 {}
-L 4 -60 0 -60 160 {}
-L 4 60 0 60 160 {}
+L 4 -60 140 60 140 {}
+L 4 -60 0 -60 140 {}
+L 4 60 0 60 140 {}
 L 4 -80 20 -60 20 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=ibias dir=inout}
 T {ibias} -55 14 0 0 0.15 0.15 {}
 L 4 -80 40 -60 40 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=ib_pre dir=inout}
-T {ib_pre} -55 34 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=ib_gm1 dir=inout}
+T {ib_gm1} -55 34 0 0 0.15 0.15 {}
 L 4 -80 60 -60 60 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=ib_gm1 dir=inout}
-T {ib_gm1} -55 54 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=ib_gm2 dir=inout}
+T {ib_gm2} -55 54 0 0 0.15 0.15 {}
 L 4 -80 80 -60 80 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=ib_gm2 dir=inout}
-T {ib_gm2} -55 74 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=ib_bufp dir=inout}
+T {ib_bufp} -55 74 0 0 0.15 0.15 {}
 L 4 -80 100 -60 100 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=ib_bufp dir=inout}
-T {ib_bufp} -55 94 0 0 0.15 0.15 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=ib_bufn dir=inout}
+T {ib_bufn} -55 94 0 0 0.15 0.15 {}
 L 4 -80 120 -60 120 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=ib_bufn dir=inout}
-T {ib_bufn} -55 114 0 0 0.15 0.15 {}
-L 4 -80 140 -60 140 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=vss dir=inout}
-T {vss} -55 134 0 0 0.15 0.15 {}
-T {@symname} -55 165 0 0 0.2 0.2 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=vss dir=inout}
+T {vss} -55 114 0 0 0.15 0.15 {}
+T {@symname} -55 145 0 0 0.2 0.2 {}
 T {@name} -55 -20 0 0 0.2 0.2 {}

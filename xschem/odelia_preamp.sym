@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 0 60 0 {}
-L 4 -60 200 60 200 {}
-L 4 -60 0 -60 200 {}
-L 4 60 0 60 200 {}
+L 4 -60 280 60 280 {}
+L 4 -60 0 -60 280 {}
+L 4 60 0 60 280 {}
 L 4 -80 20 -60 20 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=ap dir=inout}
 T {ap} -55 14 0 0 0.15 0.15 {}
@@ -33,10 +33,22 @@ L 4 -80 140 -60 140 {}
 B 5 -82.5 137.5 -77.5 142.5 {name=ib dir=inout}
 T {ib} -55 134 0 0 0.15 0.15 {}
 L 4 -80 160 -60 160 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=vdd dir=inout}
-T {vdd} -55 154 0 0 0.15 0.15 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=en1 dir=inout}
+T {en1} -55 154 0 0 0.15 0.15 {}
 L 4 -80 180 -60 180 {}
-B 5 -82.5 177.5 -77.5 182.5 {name=vss dir=inout}
-T {vss} -55 174 0 0 0.15 0.15 {}
-T {@symname} -55 205 0 0 0.2 0.2 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=en1b dir=inout}
+T {en1b} -55 174 0 0 0.15 0.15 {}
+L 4 -80 200 -60 200 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=en2 dir=inout}
+T {en2} -55 194 0 0 0.15 0.15 {}
+L 4 -80 220 -60 220 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=en2b dir=inout}
+T {en2b} -55 214 0 0 0.15 0.15 {}
+L 4 -80 240 -60 240 {}
+B 5 -82.5 237.5 -77.5 242.5 {name=vdd dir=inout}
+T {vdd} -55 234 0 0 0.15 0.15 {}
+L 4 -80 260 -60 260 {}
+B 5 -82.5 257.5 -77.5 262.5 {name=vss dir=inout}
+T {vss} -55 254 0 0 0.15 0.15 {}
+T {@symname} -55 285 0 0 0.2 0.2 {}
 T {@name} -55 -20 0 0 0.2 0.2 {}

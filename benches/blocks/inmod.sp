@@ -1,6 +1,7 @@
 * odelia_inmod block bench: on-resistance and injected charge
 .include "../../build/xschem/odelia_nonov.spice"
 .include "../../build/xschem/odelia_ls.spice"
+.include "../../build/xschem/odelia_gmbias.spice"
 Vdd vdd 0 dc {vdd}
 Vddc vddc 0 dc {vddc}
 Vcm cm 0 dc 1.5
@@ -35,8 +36,8 @@ Rfn cm ffn 5k
 Vmfp ffp fbp dc 0
 Vmfn ffn fbn dc 0
 Xinmod inp inn fbp fbn ap an bp bn p1 p1b p2 p2b vdd 0 odelia_inmod
-Iib ib 0 dc 1u
-Xpre ap an bp bn pop pon ib vdd 0 odelia_preamp
+.include "preamp_bias.inc"
+Xpre ap an bp bn pop pon ibpre en1 en1b en2 en2b vdd 0 odelia_preamp
 * a start for the operating point: clk starts high, the phases parked in p1
 .nodeset v(ph1)={vddc} v(ph2)=0 v(p1)={vdd} v(p1b)=0 v(p2)=0 v(p2b)={vdd}
 

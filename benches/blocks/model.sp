@@ -38,14 +38,14 @@ Cop outp 0 5p
 Con outn 0 5p
 
 * port capacitance: every switch of the input modulator open, Gm1 as the preamplifier's load
-Iib6 ib6 0 dc 1u
+.include "preamp_bias.inc"
 Iib7 ib7 0 dc 1u
 Vap ap cm dc 0 ac 0.5
 Ean an cm ap cm -1
 Vbp bp cm dc 0
 Ebn bn cm bp cm -1
 Xinmod cm cm cm cm ap an bp bn off offb off offb vdd 0 odelia_inmod
-Xpre ap an bp bn pop pon ib6 vdd 0 odelia_preamp
+Xpre ap an bp bn pop pon ibpre en1 en1b en2 en2b vdd 0 odelia_preamp
 Xgm1l pop pon q1p q1n cm cml cml ib7 p1 p1b p2 p2b vdd 0 odelia_gm1
 Vq1p q1p cm dc 0
 Vq1n q1n cm dc 0

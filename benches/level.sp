@@ -1,8 +1,8 @@
-ODELIA whole circuit at one DC input from the chopped loop's state: the model bench's transistor check
+ODELIA whole circuit at one DC input from the chopped loop's state
 .include "../spice/odelia.spice"
 * trtol 15 as in the tran bench (doc/design-notes.md, failure 25)
 .options trtol=15
-* the differential input; the model bench sets it for each run
+* the differential input; the gain and model benches set it for each run
 .param vin = 0
 
 * supplies and bias
@@ -10,6 +10,7 @@ Vdd vdd 0 dc {vdd}
 Vddc vddc 0 dc {vddc}
 Vcm vcm 0 dc 1.5
 Iib vdd ibias dc 1u
+.include "settings.inc"
 
 * source: 50 kOhm per side, 2 pF of sensor and pad at each pin, as in the tran bench
 Vsp sp vcm dc {vin/2}
@@ -20,10 +21,10 @@ Cpp inp 0 2p
 Cpn inn 0 2p
 
 * timing and clock, 50% high, from the middle of p1
-.include "../build/clk/model.inc"
+.include "../build/clk/level.inc"
 Rck ckp clk 1k
 
-Xamp inp inn outp outn vcm ibias clk vdd vddc 0 odelia
+Xamp inp inn outp outn vcm ibias clk pwr0 pwr1 vdd vddc 0 odelia
 Cop outp 0 5p
 Con outn 0 5p
 
@@ -31,12 +32,13 @@ Con outn 0 5p
 .include "preset.inc"
 
 .control
-save v(outp) v(outn)
+save v(outp) v(outn) i(vdd)
 tran 20n $&tend 0 1u
 let vod = v(outp)-v(outn)
+let idd = -i(vdd)
 set wr_vecnames
 set wr_singlescale
 option numdgt=9
-wrdata model.dat vod
+wrdata level.dat vod idd
 .endc
 .end
