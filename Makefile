@@ -7,6 +7,7 @@
 #   make extracted            its extracted netlists, as the whole circuit simulates them
 #   make pictures             doc/odelia_inmod.png and doc/odelia_preamp.png from the built layout
 #   make crossings            block benches at the crossings beyond the locked corners, outside CI
+#   make long                 the settings' longer runs at every corner, outside CI
 #   make logic                the clock-phase RTL's Icarus benches: failed checks, unknown outputs
 #   make flow                 the stock OpenROAD flow on the clock-phase RTL: slacks, routing violations
 #   make plots RUN=DIR        the datasheet's plots in doc/ from a sign-off run's folder, outside CI
@@ -28,7 +29,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 EXTRACTED := $(DRAWN:%=build/extracted/merged/%.spice)
 PICTURES := $(DRAWN:%=doc/%.png)
 
-.PHONY: all netlist sim model test clean layout extracted pictures crossings logic flow plots
+.PHONY: all netlist sim model test clean layout extracted pictures crossings logic flow plots long
 # The main job: the whole circuit at typical (gain, settling, supply current; then the offset).
 all: netlist extracted
 	@echo "tran at tt: gain, settling, supply current (about 7 minutes of one core)"
@@ -116,6 +117,24 @@ crossings: netlist
 	    | tee -a build/crossings/runs.log; done; done
 	@grep -E '^row .*, missed' build/crossings/runs.log || true
 	@! grep -q -E 'exit code|[Ee]rror' build/crossings/runs.log
+
+# The settings' longer runs outside CI, at the four corners: tran and offset in every setting, the
+# settings bench, and the model's overload recovery against the fullscale bench (benches/long.toml
+# on a copy of the sign-off configuration in build/long). signoff prints each row as met or
+# missed; a run that fails stops the target. LONG_CORNERS picks corners.
+LONG_BENCHES := tran offset settings modelover
+LONG_CORNERS := tt ss_hot ff_cold ss_cold
+long: netlist extracted
+	@mkdir -p build/long
+	sed 's|^include = .*|&\nname = "odelia_long"|' signoff/odelia.toml >build/long/odelia_long.toml
+	cat benches/long.toml >>build/long/odelia_long.toml
+	signoff validate build/long/odelia_long.toml
+	@rm -f build/long/runs.log
+	@for corner in $(LONG_CORNERS); do for bench in $(LONG_BENCHES); do \
+	  signoff sim build/long/odelia_long.toml $$bench --corner $$corner --samples 0 2>&1 \
+	    | tee -a build/long/runs.log; done; done
+	@grep -E '^row .*, missed' build/long/runs.log || true
+	@! grep -q -E 'exit code|[Ee]rror' build/long/runs.log
 
 # the datasheet's plots from one run of signoff/odelia.toml, drawn only from what prep.tcl copies
 # into build/plots; a missing table stops it

@@ -133,7 +133,8 @@ foreach name {tran offset fullscale model level settings} {
         # the overload and its release
         set tover [timing::get $name tover]
         set trel [timing::get $name trelease]
-        write_hold $fh [list $tover [expr {$tover + 0.1e-3}] $trel [expr {$trel + 0.1e-3}]]
+        write_hold $fh [list $tover [expr {$tover + [timing::get $name hold_over]}] \
+                            $trel [expr {$trel + [timing::get $name hold_release]}]]
     }
     close $fh
 }
@@ -151,5 +152,5 @@ ramp_source $fh Iib "vdd ibias" 0 1e-6 [timing::get powerup tibias] [timing::get
 ramp_source $fh Vcm "vcm 0" 0 1.5 0 10e-6 100e-9
 ramp_source $fh Vddc "vddc 0" 1e-3 "{vddc}" $on $full 100e-9
 write_clock $fh [timing::get powerup tend] [timing::get powerup thigh] [timing::get powerup tstart] "{vddc}" [list $on $full]
-write_hold $fh [list $full 0.4e-3]
+write_hold $fh [list $full [timing::get powerup hold_end]]
 close $fh

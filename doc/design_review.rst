@@ -1,11 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed (findings R1-R7 and the cases S1-S3), and the first
-whole circuit was reviewed again (D1-D7). Each line gives the failing case, its severity, the fix or
-the reason for none, and the test or run that covers it. "CI" is ``signoff run`` on
-signoff/odelia.toml and signoff/odelia_core.toml in ``.ci/run``; its figures stand in README.md.
-"tt run" is ``signoff sim signoff/odelia.toml BENCH --corner tt``.
+The plan was reviewed before any circuit existed (findings R1-R7, and the cases C1-C3 of a second
+reading of the plan), the first whole circuit was reviewed again (D1-D7), the drawn core, the model
+and the logic a third time (E1-E5), and the settings change before its design work (S1-S4). Each
+line gives the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. "CI" is ``signoff run`` on signoff/odelia.toml and signoff/odelia_core.toml in
+``.ci/run``; its figures stand in doc/datasheet.md. "tt run" is
+``signoff sim signoff/odelia.toml BENCH --corner tt``; "make long" is the settings' longer runs
+outside CI (benches/long.toml).
 
 .. list-table::
    :header-rows: 1
@@ -29,11 +32,12 @@ signoff/odelia.toml and signoff/odelia_core.toml in ``.ci/run``; its figures sta
      - high
      - two switch matrices, so every current-carrying device of Gm1 but its cascodes is chopped
      - offset_mc (CI); benches/blocks/gm1mm.sp: 30 samples at tt, 1.66 mV sigma at Gm1's input
-       unchopped against 3.6 uV chopped (stretch row gm1_chopped_offset)
+       unchopped against 3.6 uV chopped; gm1_chopped_offset now gates, and fault_gm1_unchopped
+       (the top sources wired ahead of matrix B) fails it (CI)
    * - R3
      - the first preamp pair sat in moderate inversion: A about 11, noise 55-63 nV/rtHz at ss_hot
      - high
-     - 200/2 um pairs in weak inversion, now at 3 uA a device
+     - 200/2 um pairs in weak inversion at 3 uA a device, now four units of 100/2 um at 1.5 uA
      - preamp block bench (A, gm/ID) at every corner; noise row (CI)
    * - R4
      - the plan's -3 dB formula was off by 2
@@ -58,20 +62,20 @@ signoff/odelia.toml and signoff/odelia_core.toml in ``.ci/run``; its figures sta
        core merged, the long benches started at the chopped loop's state and run at trtol 15
      - .ci/run prints the wall time of each configuration; doc/design-notes.md records the cost
        of a period and the offset at reltol 1e-3, 1e-4 and 1e-5
-   * - S1
+   * - C1
      - a level shifter sized for 3.0 V / 1.08 V sticks or loses its dead time at 3.6 V / 1.08 V,
        slow and cold
      - high
      - odelia_ls sized for that crossing; out and outb from one core node
      - ls_cross_dead and clock_switching at every corner (CI); fault_circuit plants a strong PMOS
        load, which clock_switching catches
-   * - S2
+   * - C2
      - a gain read 0.5 ms after chopping starts includes the settling offset
      - medium
      - tran presets C1 and C2 at the parked operating point and holds 0 V for 1 ms; gain from
        whole-period means of two settled windows (0.5-1.0 ms and the last 1 ms)
      - gain row (CI); tcltest tran-known
-   * - S3
+   * - C3
      - the raw offset cancels only to raw x (2D - 1), and no duty limit was stated
      - medium
      - the accepted duty is 49.5-50.5% high; the offset bench runs at 49.5%
@@ -117,3 +121,74 @@ signoff/odelia.toml and signoff/odelia_core.toml in ``.ci/run``; its figures sta
        title; nonov_dead_max carries its real reason; the gm2 bench feeds rows; ``make`` says
        what it runs
      - reading the repository
+   * - E1
+     - model_gain cannot fail unless beta or port swapping is wrong: A x0.5, A x2, Gm2 x3 and
+       buffer GBW x0.1 all keep it within 0.025%; the model's C1 clamp was the sweep's end
+     - medium
+     - the model bench compares the model's 2 mV settling with its own transistor step, and
+       its overload recovery with the fullscale bench's; the C1 clamp is where Gm1's output
+       resistance falls to 50 GOhm (gm1_rswing_v)
+     - model_settle (within 15%) and model_settled at every corner (CI); model_recovery (within
+       15%) at every corner in make long
+   * - E2
+     - tap_step_uv cannot see a divider that flips with the phases: its windows held half of p1
+       and half of p2
+     - medium-low
+     - the windows are the last whole period's p1 and p2 of the bench's own clock (tstart, thigh)
+     - tcltest tran-known, its square wave in the bench's phases: -19.75 uV against -20; the old
+       windows read -0.25 uV on the same record
+   * - E3
+     - the planted faults test nothing that the architecture depends on: crossed_phases is caught
+       by LVS alone, div_unit_missing moves the model and the transistors alike
+     - medium-low
+     - two faults that only a simulation catches: Gm1's top sources wired ahead of matrix B
+       (fault_gm1_unchopped) and the input modulator's p2 switches wired for plain chopping in
+       schematic and layout alike (fault_plain_chopping, fault_plain_chopping_model)
+     - faults in CI: gm1_chopped_offset, gain_lp and model_gain_ln must fail on the patched copy;
+       the layout riser that only a simulation catches comes with the drawn signal path (open)
+   * - E4
+     - the extraction gives mirrored nets their junction area on opposite device types, so
+       inmod_charge and offset_sys measure the assignment
+     - low
+     - open: layout/merge_fingers.tcl does not yet spread each net's area over its devices by
+       type and width; it comes with the drawn signal path
+     - none yet (signoff/pending, e4_junction_area)
+   * - E5
+     - the repository read less well than its circuits: labelled symbols without wires, headers,
+       rulers, a README that repeated the datasheet, one 175-line model bench body
+     - low
+     - odelia_bias, odelia_gmbias, odelia_pwr and odelia_preamp are wired schematics drawn by
+       signal flow; the README holds the design, the diagram, one results table and the
+       commands, every other figure the datasheet; benches/model.tcl is named procedures; one
+       layout script a cell over layout/draw.tcl
+     - reading the repository; the other schematics are wired as their cells are drawn (open)
+   * - S1
+     - A, and the bandwidth with it, would change with the setting if the current were scaled
+       through fixed devices (A(k=1)/A(k=4) = 1.18-1.23)
+     - high
+     - input devices, tails and load shares in equal units switched together; an off unit's
+       drains are switched off too and its sources held at vdd, since its channel otherwise
+       conducted between the outputs and its floating source (3.6-24% spread)
+     - preamp_spread (A over the four settings within 2%) at every corner on the schematic (CI)
+       and on the drawn preamp (odelia_core, CI); bw in every setting at every corner (CI)
+   * - S2
+     - the added runs would take CI 13-15 minutes past 30
+     - high
+     - each setting's gain from the preset at two levels over 0.3 ms (gain bench); ac and noise
+       per setting; offset samples in low power only; the bias cell's start-up inside the
+       powerup run; settling, limit cycle and systematic offset of the other settings in make long
+     - .ci/run prints its wall time; the cost of each bench in doc/design-notes.md
+   * - S3
+     - the low-noise setting would miss the targets first written for it: the parts that do not
+       scale add 20 nV/rtHz
+     - medium-high
+     - targets from the budget: at most 35 nV/rtHz at every corner and 30 at tt; rows noise_ln
+       and noise_ln_tt
+     - noise_ln and noise_ln_tt (CI): missed after three recorded attempts, in signoff/pending
+       with their best figures (Gm1's noise is above its budget)
+   * - S4
+     - the first per-setting table eased two binding rows (70 nV/rtHz, 45 uA)
+     - medium
+     - every setting held to every row of the specification; the cell's branches at most 1.8 uA
+     - gain, function, bw, noise, idd and offset_mc_lp per setting (CI); settle, limit_cycle and
+       offset_sys per setting (make long); gmbias_branches (CI)

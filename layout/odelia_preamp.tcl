@@ -1,184 +1,388 @@
 source [file join [file dirname [info script]] draw.tcl]
 
-# From the top: the tail row (tails A and B interleaved about the bias diode), the two input rows,
-# and the load array. Every input device is split into two halves, and the rows read
-# A1 B1 A2 B2 over B2 A2 B1 A1, so each pair is a cross-coupled quad and all four devices share one
-# centroid. Each half sits in its own n-well, tied to its pair's common source.
 start odelia_preamp
-set load_length 122
 
-set half [device sg13_hv_pmos w 20 l 2 nf 5 guard 1 topc 0 botc 1 set_y_to_guard 0.52]
+set half [device sg13_hv_pmos w 10 l 2 nf 5 guard 1 topc 0 botc 1 set_y_to_guard 0.52]
 set tail [device sg13_hv_pmos w 2 l 4 nf 1 guard 1 topc 1 botc 0 set_y_to_guard 0.52]
-set load [device rppd w 1 l $load_length nx 18 bar 0 vias 0 guard 1]
+set small [device sg13_hv_pmos w 1 l 1 nf 1 guard 1 topc 1 botc 0 set_y_to_guard 0.52]
+set nsw [device sg13_hv_nmos w 2 l 0.5 nf 1 guard 1 topc 0 botc 1 set_y_to_guard 0.52]
+set load [device rppd w 0.5 l 126 nx 66 bar 0 vias 0 guard 1]
 
-# tail row at y = 0: dummies at the ends, 6:6:1 about the diode
-set order {dummy A B A B A B diode B A B A B A dummy}
-set drain {A sa B sb diode ib}
-set tracks {sa -3.5 sb -4.4 ib -5.3 vdd -6.2}
+# gates by unit
+set enable {1 vdd 2 en1 3 en2 4 en2}
+set disable {2 en1b 3 en2b 4 en2b}
+set bias {1 ib 2 gate2 3 gate3 4 gate4}
+
+# metal 4 riser, vias at ys
+proc riser {x ys {span {}}} {
+    set all [lsort -real [concat $ys $span]]
+    rect m4 [expr {$x - 0.25}] [expr {[lindex $all 0] - 0.25}] [expr {$x + 0.25}] [expr {[lindex $all end] + 0.25}]
+    foreach y $ys {
+        via via3 $x $y
+    }
+}
+
+# metal 2 to metal 4; the metal 3 pad keeps M3.d
+proc stack {x y} {
+    via via2 $x $y
+    via via3 $x $y
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# tail row about the diode
+set ytail 30.0
+set left {}
+for {set r 0} {$r < 4} {incr r} {
+    foreach k {1 2 3 4} {
+        lappend left A$k B$k
+    }
+}
+set order [concat dummy $left diode [lreverse $left] dummy]
+set tracks {}
+set lines {}
+set m 0
+foreach net {vdd sa1 sb1 sa2 sb2 sa3 sb3 sa4 sb4} {
+    dict set tracks $net [expr {$ytail - 3.5 - 0.9 * $m}]
+    incr m
+}
+set m 0
+foreach net {ib gate2 gate3 gate4} {
+    dict set lines $net [expr {$ytail + 2.3 + 0.9 * $m}]
+    incr m
+}
 set tail_pitch 5.4
-set tail_end [expr {7 * $tail_pitch}]
+set tail_end [expr {33 * $tail_pitch + 2.7}]
 set j 0
 foreach unit $order {
-    set x [expr {($j - 7) * $tail_pitch}]
+    set x [expr {($j - 33) * $tail_pitch}]
     incr j
-    place $tail $x 0
-    # source to the ring
-    rect m1 [expr {$x + 2.2}] -0.4 [expr {$x + 2.7}] 0.2
+    place $tail $x $ytail
+    # source to ring
+    rect m1 [expr {$x + 2.2}] [expr {$ytail - 0.4}] [expr {$x + 2.7}] [expr {$ytail + 0.2}]
+    set gate {}
+    set drain {}
     if {$unit eq "dummy"} {
-        rect m1 [expr {$x - 2.7}] -0.4 [expr {$x - 2.2}] 0.2
-        rect m1 [expr {$x - 0.5}] 1.1 [expr {$x + 0.5}] 1.8
-        set net vdd
+        rect m1 [expr {$x - 2.7}] [expr {$ytail - 0.4}] [expr {$x - 2.2}] [expr {$ytail + 0.2}]
+        rect m1 [expr {$x - 0.5}] [expr {$ytail + 1.1}] [expr {$x + 0.5}] [expr {$ytail + 1.8}]
+        set drain vdd
+    } elseif {$unit eq "diode"} {
+        # drain to gate pad
+        rect m2 [expr {$x - 2.29}] [expr {$ytail + 0.7}] [expr {$x - 1.6}] [expr {$ytail + 1.27}]
+        set gate ib
     } else {
-        via via2 $x 1.125
-        set net [dict get $drain $unit]
+        set k [string index $unit 1]
+        set gate [dict get $bias $k]
+        set drain s[string tolower [string index $unit 0]]$k
     }
-    set yt [dict get $tracks $net]
-    rect m2 [expr {$x - 2.29}] [expr {$yt - 0.15}] [expr {$x - 2.09}] -1.0
-    via via2 [expr {$x - 2.19}] $yt
+    if {$gate ne {}} {
+        set yl [dict get $lines $gate]
+        rect m2 [expr {$x - 0.15}] [expr {$ytail + 1.0}] [expr {$x + 0.15}] [expr {$yl + 0.15}]
+        via via2 $x $yl
+    }
+    if {$drain ne {}} {
+        set yt [dict get $tracks $drain]
+        rect m2 [expr {$x - 2.29}] [expr {$yt - 0.15}] [expr {$x - 2.09}] [expr {$ytail - 1.0}]
+        via via2 [expr {$x - 2.19}] $yt
+    }
 }
-# gate line, joined to the diode's drain track at the diode
-set x [expr {$tail_end - $tail_pitch + 2.0}]
-pin ib m3 [expr {-$x}] 0.925 $x 1.325
-rect m4 -0.3 -5.45 0.3 1.275
-via via3 0 1.125
-via via3 0 -5.3
-set left -55.0
-dict for {net yt} $tracks {
+dict for {net y} $tracks {
     if {$net eq "vdd"} {
-        pin vdd m3 $left [expr {$yt - 0.2}] $tail_end [expr {$yt + 0.2}]
+        pin vdd m3 [expr {-$tail_end}] [expr {$y - 0.2}] $tail_end [expr {$y + 0.2}]
     } else {
-        rect m3 $left [expr {$yt - 0.2}] $tail_end [expr {$yt + 0.2}]
+        rect m3 [expr {-$tail_end}] [expr {$y - 0.2}] $tail_end [expr {$y + 0.2}]
+    }
+}
+dict for {net y} $lines {
+    if {$net eq "ib"} {
+        pin ib m3 [expr {-$tail_end}] [expr {$y - 0.2}] $tail_end [expr {$y + 0.2}]
+    } else {
+        rect m3 [expr {-$tail_end}] [expr {$y - 0.2}] $tail_end [expr {$y + 0.2}]
     }
 }
 
-# input rows; the lower row is the upper one turned upside down
-set nets {
-    A1 {ap pon sa} A2 {an pop sa} B1 {bp pon sb} B2 {bn pop sb} dummy {vdd vdd vdd}
-}
-set rows {-18.0 {dummy A1 B1 A2 B2 dummy} -47.0 {dummy B2 A2 B1 A1 dummy}}
-set body {sa -6.0 pon -3.0 vdd 0.0 pop 3.0 sb 6.0}
-set gates {ap -31.15 bp -32.05 bn -32.95 an -33.85}
-set pitch 16.46
-set right [expr {2.5 * $pitch + 6.55}]
-set spans {}
-foreach {yq row} $rows {
-    set up [expr {$yq > -30}]
-    set j 0
-    foreach name $row {
-        set x [expr {($j - 2.5) * $pitch}]
-        incr j
-        lassign [dict get $nets $name] g d s
-        place $half $x $yq [expr {$up ? 0 : "v"}]
-
-        # drains and sources onto the body tracks, the source to the ring
-        for {set k 0} {$k < 6} {incr k} {
-            set xs [expr {$x + ($k - 2.5) * 2.38}]
-            via via2 $xs [expr {$yq + [dict get $body [expr {$k % 2 ? $s : $d}]]}]
-        }
-        rect m1 [expr {$x + 5.9}] [expr {$yq - 0.5}] [expr {$x + 6.5}] [expr {$yq + 0.5}]
-
-        # gates: a strap over the five contacts, then down or up to the gate tracks
-        set yg [expr {$up ? $yq - 10.125 : $yq + 10.125}]
-        if {$name eq "dummy"} {
-            rect m1 [expr {$x - 6.5}] [expr {$yq - 0.5}] [expr {$x - 5.9}] [expr {$yq + 0.5}]
-            rect m2 [expr {$x - 6.05}] [expr {$yq - 0.15}] [expr {$x + 6.05}] [expr {$yq + 0.15}]
-            set yr [expr {$up ? $yq - 10.795 : $yq + 10.795}]
-            for {set k 0} {$k < 5} {incr k} {
-                set xg [expr {$x + ($k - 2) * 2.38}]
-                rect m1 [expr {$xg - 0.3}] [expr {min($yg, $yr)}] [expr {$xg + 0.3}] [expr {max($yg, $yr)}]
+# small switches, holds mirrored
+set ysmall [expr {$ytail + 7.5}]
+set enlines {en1 40.5 en1b 41.4 en2 42.3 en2b 43.2}
+set smalls {HA4 HA3 HA2 HA1 PL4 PL3 PL2 PS2 PS3 PS4 HB1 HB2 HB3 HB4}
+set xfirst [expr {-6.5 * $tail_pitch}]
+set m 0
+foreach name $smalls {
+    set x [expr {($m - 6.5) * $tail_pitch}]
+    incr m
+    place $small $x $ysmall
+    set k [string index $name 2]
+    set kind [string range $name 0 1]
+    # left and right strips
+    switch $kind {
+        HA {set strips [list riser sa$k vdd {}]; set gate [dict get $enable $k]}
+        HB {set strips [list vdd {} riser sb$k]; set gate [dict get $enable $k]}
+        PL {set strips [list line gate$k vdd {}]; set gate [dict get $enable $k]}
+        PS {set strips [list line ib line gate$k]; set gate [dict get $disable $k]}
+    }
+    foreach {how net} $strips side {-1 1} {
+        set xs [expr {$x + $side * 0.69}]
+        switch $how {
+            vdd {
+                rect m1 [expr {min($xs, $x + $side * 1.25)}] [expr {$ysmall - 0.4}] \
+                    [expr {max($xs, $x + $side * 1.25)}] [expr {$ysmall + 0.2}]
             }
+            line {
+                set yl [dict get $lines $net]
+                rect m2 [expr {$xs - 0.1}] [expr {$yl - 0.15}] [expr {$xs + 0.1}] [expr {$ysmall - 0.4}]
+                via via2 $xs $yl
+            }
+            riser {
+                stack $xs [expr {$ysmall - 0.1}]
+                riser $xs [list [expr {$ysmall - 0.1}] [dict get $tracks $net]]
+            }
+        }
+    }
+    if {$gate eq "vdd"} {
+        rect m1 [expr {$x - 0.3}] [expr {$ysmall + 0.5}] [expr {$x + 0.3}] [expr {$ysmall + 1.32}]
+    } else {
+        set yl [dict get $enlines $gate]
+        rect m2 [expr {$x - 0.15}] [expr {$ysmall + 0.5}] [expr {$x + 0.15}] [expr {$yl + 0.15}]
+        via via2 $x $yl
+    }
+}
+# one well, rings to the tails
+rect nwell [expr {$xfirst - 1.97}] [expr {$ysmall - 2.065}] [expr {1.97 - $xfirst}] [expr {$ysmall + 2.065}]
+rect m1 [expr {$xfirst - 1.28}] [expr {$ysmall - 1.375}] [expr {1.28 - $xfirst}] [expr {$ysmall - 1.215}]
+foreach x [list $xfirst [expr {-$xfirst}]] {
+    via via1 $x [expr {$ysmall - 1.295}]
+    via via1 $x [expr {$ytail + 1.795}]
+    rect m2 [expr {$x - 0.15}] [expr {$ytail + 1.795}] [expr {$x + 0.15}] [expr {$ysmall - 1.295}]
+}
+# enable lines
+set xen {en1 -150.0 en2 -150.8}
+dict for {net y} $enlines {
+    pin $net m3 [expr {[dict get $xen en2] - 0.25}] [expr {$y - 0.2}] [expr {0.5 - $xfirst}] [expr {$y + 0.2}]
+}
+
+# Input rows: each unit reads A1 B1 B2 A2 over A2 B2 B1 A1, halves in their own wells, so the
+# channel's axis maps ap, bp, drainn onto an, bn, drainp. Tracks in each row's own frame.
+set pitch 16.46
+set yrow 9.5
+set bodies {{sa -3.0 sb -1.0 n 1.0 p 3.0} {sa -3.0 sb -1.0 p 1.0 n 3.0}}
+set gates {ap 1.35 bp 0.45 bn -0.45 an -1.35}
+set quads {{A1 B1 B2 A2} {A2 B2 B1 A1}}
+set roles {A1 {ap n sa} A2 {an p sa} B1 {bp n sb} B2 {bn p sb}}
+set spans {}
+foreach row {0 1} {
+    set f [expr {$row ? -1 : 1}]
+    set yq [expr {$f * $yrow}]
+    set yg [expr {$yq - $f * 5.125}]
+    set body [lindex $bodies $row]
+    for {set j 0} {$j < 18} {incr j} {
+        set x [expr {($j - 8.5) * $pitch}]
+        place $half $x $yq [expr {$row ? "v" : 0}]
+        if {$j == 0 || $j == 17} {
+            # dummy on vdd
+            foreach s {-1 1} {
+                rect m1 [expr {$x + $s * 5.9}] [expr {$yq - 0.5}] [expr {$x + $s * 6.5}] [expr {$yq + 0.5}]
+            }
+            rect m2 [expr {$x - 6.05}] [expr {$yq - 0.15}] [expr {$x + 6.05}] [expr {$yq + 0.15}]
+            set yring [expr {$yq - $f * 5.795}]
+            for {set n 0} {$n < 5} {incr n} {
+                set xg [expr {$x + ($n - 2) * 2.38}]
+                rect m1 [expr {$xg - 0.3}] [expr {min($yg, $yring)}] [expr {$xg + 0.3}] [expr {max($yg, $yring)}]
+            }
+            stack $x $yq
             continue
         }
-        rect m3 [expr {$x - 4.91}] [expr {$yg - 0.15}] [expr {$x + 4.91}] [expr {$yg + 0.15}]
-        for {set k 0} {$k < 5} {incr k} {
-            via via2 [expr {$x + ($k - 2) * 2.38}] $yg
+        set position [expr {($j - 1) % 4}]
+        set s [expr {$position < 2 ? 1 : -1}]
+        lassign [dict get $roles [lindex $quads $row $position]] g side source
+        # inner source to ring
+        rect m1 [expr {$x + $s * 5.9}] [expr {$yq - 0.5}] [expr {$x + $s * 6.5}] [expr {$yq + 0.5}]
+        # drains and sources, mirrored
+        for {set n 0} {$n < 6} {incr n} {
+            set xs [expr {$x + ($n - 2.5) * 2.38}]
+            set u [expr {$s > 0 ? $n : 5 - $n}]
+            via via2 $xs [expr {$yq + $f * [dict get $body [expr {$u % 2 ? $source : $side}]]}]
         }
-        set xg [expr {$up ? $x - 2.38 : $x + 2.38}]
+        # gate strap and riser
+        rect m3 [expr {$x - 4.91}] [expr {$yg - 0.15}] [expr {$x + 4.91}] [expr {$yg + 0.15}]
+        for {set n 0} {$n < 5} {incr n} {
+            via via2 [expr {$x + ($n - 2) * 2.38}] $yg
+        }
+        # the lower row's on an inner finger, or a column's two risers would meet
+        set xg [expr {$x - $f * $s * 2.38}]
         set yt [dict get $gates $g]
         rect m2 [expr {$xg - 0.15}] [expr {min($yg, $yt)}] [expr {$xg + 0.15}] [expr {max($yg, $yt)}]
         via via2 $xg $yt
         dict lappend spans $g $xg
     }
-    dict for {net dy} $body {
-        set y [expr {$yq + $dy}]
-        if {$up && $net in {pon pop}} {
-            pin $net m3 $left [expr {$y - 0.3}] $right [expr {$y + 0.3}]
-        } else {
-            rect m3 $left [expr {$y - 0.3}] $right [expr {$y + 0.3}]
+    # unit tracks
+    foreach k {1 2 3 4} {
+        set uc [expr {(4 * $k - 10) * $pitch}]
+        foreach {track dy} $body {
+            set y [expr {$yq + $f * $dy}]
+            rect m3 [expr {$uc - 31.2}] [expr {$y - 0.3}] [expr {$uc + 31.2}] [expr {$y + 0.3}]
         }
     }
 }
-# the four gate tracks run the same length, so that each input sees the same wire; ap and an outside
 set xs [lsort -real [concat {*}[dict values $spans]]]
 dict for {net yt} $gates {
     pin $net m3 [expr {[lindex $xs 0] - 0.3}] [expr {$yt - 0.2}] [expr {[lindex $xs end] + 0.3}] [expr {$yt + 0.2}]
 }
+# dummies to vdd
+set ysw -24.0
+set switch_lines {vdd -27.3 en1 -28.2 en2 -29.1}
+riser [expr {-8.5 * $pitch}] [list [dict get $tracks vdd] $yrow [expr {-$yrow}] [dict get $switch_lines vdd]]
+riser [expr {8.5 * $pitch}] [list [dict get $tracks vdd] $yrow [expr {-$yrow}]]
 
-# loads: eighteen strips turned to lie along x, dummies at both ends, the two sides in ABBA order
-set yr -75.0
+# Unit risers and drain switches. Every riser spans both rows, and every switch strip reaches
+# the drain risers' landing, so that the two sides cross the same tracks.
+set yupper -19.6
+set ylower -20.5
+set yland -17.5
+set edge_row [expr {$yrow + 6.8}]
+set line_end {}
+foreach k {1 2 3 4} {
+    set uc [expr {(4 * $k - 10) * $pitch}]
+    foreach {net dx} {sa -1.5 sb 1.5} {
+        set ys [list [expr {$yrow + [dict get [lindex $bodies 0] $net]}] [dict get $tracks $net$k]]
+        lappend ys [expr {-[lindex $ys 0]}]
+        riser [expr {$uc + $dx * $pitch}] $ys [expr {-$edge_row}]
+    }
+    set line [dict get $enable $k]
+    set ys [expr {$k < 3 ? [list $ylower $yupper] : [list $yupper $ylower]}]
+    foreach {net dx} {n -0.5 p 0.5} yo $ys {
+        set x [expr {$uc + $dx * $pitch}]
+        set side [expr {$dx > 0 ? 1 : -1}]
+        riser $x [list [expr {$yrow + [dict get [lindex $bodies 0] $net]}] \
+            [expr {-$yrow - [dict get [lindex $bodies 1] $net]}] $yland] $edge_row
+        # inner strip under the riser
+        set xsw [expr {$x + $side * 0.44}]
+        place $nsw $xsw $ysw
+        foreach xs [list $x [expr {$x + $side * 0.88}]] {
+            rect m2 [expr {$xs - 0.1}] [expr {$ysw + 0.9}] [expr {$xs + 0.1}] [expr {$yland + 0.15}]
+        }
+        stack $x $yland
+        via via2 [expr {$x + $side * 0.88}] $yo
+        set yl [dict get $switch_lines $line]
+        rect m2 [expr {$xsw - 0.14}] [expr {$yl - 0.15}] [expr {$xsw + 0.14}] [expr {$ysw - 1.0}]
+        via via2 $xsw $yl
+        dict set line_end $line $xsw
+    }
+}
+set switch_end [expr {6.5 * $pitch + 0.88}]
+
+# Loads: unit k has P N N P P N N P in the upper half and its mirror image in the lower half,
+# so the array's axis maps each p share onto its n share.
+set yr -64.0
 place $load 0 $yr 90
-# reach: the units' end contacts; rim: the guard ring's vertical edges
 set rim [lindex [cellname list property $load FIXED_BBOX] 3]
+set edge [lindex [cellname list property $load FIXED_BBOX] 2]
 set reach [expr {$rim - 0.71}]
 proc strip {i} {
     global yr
-    return [expr {$yr - ($i - 8.5) * 1.48}]
+    return [expr {$yr - ($i - 32.5) * 0.98}]
 }
-# series order of each side from its output; the last unit ends on vss
-set chains {pop {1 4 5 8 9 12 13 16} pon {2 3 6 7 10 11 14 15}}
-dict for {net units} $chains {
-    set end [expr {-$reach}]
-    set previous {}
-    foreach i $units {
-        if {$previous ne {}} {
-            # join the two strips at this end: m1 next door, m2 over the strips between
-            if {abs($i - $previous) == 1} {
-                rect m1 [expr {$end - 0.15}] [strip $i] [expr {$end + 0.15}] [strip $previous]
-            } else {
-                via via1 $end [strip $i]
-                via via1 $end [strip $previous]
-                rect m2 [expr {$end - 0.15}] [strip $i] [expr {$end + 0.15}] [strip $previous]
+# left side: lanes, outputs, switches
+set xout {pop -72.8 pon -72.0}
+set xcol -76.0
+set xgate {vdd -79.0 en1 -79.8 en2 -80.6}
+set bottom [expr {$yr - $edge}]
+set gate_taps {}
+foreach k {1 2 3 4} {
+    set a [expr {1 + 8 * ($k - 1)}]
+    set b [expr {65 - 8 * $k}]
+    set chains [list p [list $a [expr {$a + 3}] [expr {$a + 4}] [expr {$a + 7}] \
+            [expr {$b + 1}] [expr {$b + 2}] [expr {$b + 5}] [expr {$b + 6}]] \
+        n [list [expr {$b + 7}] [expr {$b + 4}] [expr {$b + 3}] $b \
+            [expr {$a + 6}] [expr {$a + 5}] [expr {$a + 2}] [expr {$a + 1}]]]
+    foreach {side units} $chains {
+        set lane [expr {-65.2 - 0.8 * (2 * (4 - $k) + ($side eq "n"))}]
+        # joins at alternate ends; the fourth, between the halves, always on a lane (unit 4's
+        # is only two strips long)
+        set end 1
+        set previous {}
+        set join 0
+        foreach i $units {
+            if {$previous ne {}} {
+                set xe [expr {$end * $reach}]
+                set gap [expr {abs($i - $previous)}]
+                if {[incr join] == 4} {
+                    foreach y [list [strip $i] [strip $previous]] {
+                        via via1 $xe $y
+                        rect m2 $lane [expr {$y - 0.15}] $xe [expr {$y + 0.15}]
+                        via via2 $lane $y
+                    }
+                    rect m3 [expr {$lane - 0.15}] [strip $i] [expr {$lane + 0.15}] [strip $previous]
+                } elseif {$gap == 1} {
+                    rect m1 [expr {$xe - 0.15}] [strip $i] [expr {$xe + 0.15}] [strip $previous]
+                } elseif {$gap <= 3} {
+                    via via1 $xe [strip $i]
+                    via via1 $xe [strip $previous]
+                    rect m2 [expr {$xe - 0.15}] [strip $i] [expr {$xe + 0.15}] [strip $previous]
+                }
+                set end [expr {-$end}]
             }
+            set previous $i
         }
-        set previous $i
-        set end [expr {-$end}]
+        # head and load switch
+        set xo [dict get $xout [expr {$side eq "p" ? "pop" : "pon"}]]
+        set y [strip [lindex $units 0]]
+        via via1 [expr {-$reach}] $y
+        rect m2 $xo [expr {$y - 0.15}] [expr {-$reach}] [expr {$y + 0.15}]
+        stack $xo $y
+        set y [strip $i]
+        via via1 [expr {-$reach}] $y
+        rect m2 [expr {$xcol + 0.34}] [expr {$y - 0.15}] [expr {-$reach}] [expr {$y + 0.15}]
+        set f [expr {$side eq "p" ? 1 : -1}]
+        place $nsw $xcol $y [expr {$f > 0 ? 0 : "v"}]
+        rect m1 [expr {$xcol - 1.03}] [expr {$y - 0.3}] [expr {$xcol - 0.3}] [expr {$y + 0.3}]
+        set yg [expr {$y - $f * 1.125}]
+        set xg [dict get $xgate [dict get $enable $k]]
+        via via2 $xcol $yg
+        rect m2 [expr {$xcol - 0.14}] [expr {$yg + $f * 0.15}] [expr {$xcol + 0.14}] [expr {$yg - $f * 0.45}]
+        rect m3 $xg [expr {$yg - 0.15}] $xcol [expr {$yg + 0.15}]
+        dict lappend gate_taps $xg $yg
     }
-    # the last unit's far end to the ring
-    rect m1 [expr {-$rim}] [expr {[strip $i] - 0.25}] [expr {-$reach}] [expr {[strip $i] + 0.25}]
 }
-foreach i {0 17} {
+# dummy strips to ring
+foreach i {0 65} {
     foreach side {-1 1} {
         rect m1 [expr {$side * $reach}] [expr {[strip $i] - 0.25}] [expr {$side * $rim}] [expr {[strip $i] + 0.25}]
     }
 }
-set y [expr {$yr + [lindex [cellname list property $load FIXED_BBOX] 2]}]
-pin vss m1 [expr {-$rim}] [expr {$y - 0.08}] $rim [expr {$y + 0.08}]
+pin vss m1 [expr {-$rim}] [expr {$bottom - 0.08}] $rim [expr {$bottom + 0.08}]
 
-# risers on the left: vdd, the common sources, the outputs down to the first unit of each side
-set risers {vdd -50.0 sa -51.0 sb -52.0 pon -53.0 pop -54.0}
-dict for {net x} $risers {
-    set ys {}
-    if {$net in {vdd sa sb}} {
-        lappend ys [dict get $tracks $net]
-    }
-    foreach {yq row} $rows {
-        lappend ys [expr {$yq + [dict get $body $net]}]
-    }
-    if {$net in {pon pop}} {
-        set i [lindex [dict get $chains $net] 0]
-        set yh [strip $i]
-        lappend ys $yh
-        rect m3 [expr {min(-$reach, $x) - 0.15}] [expr {$yh - 0.15}] [expr {max(-$reach, $x) + 0.15}] [expr {$yh + 0.15}]
-        via via1 [expr {-$reach}] $yh
-        via via2 [expr {-$reach}] $yh
-        rect m2 [expr {-$reach - 0.2}] [expr {$yh - 0.2}] [expr {-$reach + 0.2}] [expr {$yh + 0.2}]
-    }
-    set ys [lsort -real $ys]
-    rect m4 [expr {$x - 0.25}] [expr {[lindex $ys 0] - 0.25}] [expr {$x + 0.25}] [expr {[lindex $ys end] + 0.25}]
-    foreach y $ys {
-        via via3 $x $y
-    }
+# Outputs cross over at the middle, so that each lies next to the input rows for two units.
+set e [expr {$switch_end + 0.2}]
+pin pop m3 [expr {-$e}] [expr {$yupper - 0.2}] -0.45 [expr {$yupper + 0.2}]
+rect m3 0.45 [expr {$ylower - 0.2}] $e [expr {$ylower + 0.2}]
+via via3 -0.6 $yupper
+via via3 0.6 $ylower
+rect m4 -0.85 [expr {$ylower - 0.25}] -0.35 [expr {$yupper + 0.25}]
+rect m4 -0.85 [expr {$ylower - 0.25}] 0.85 [expr {$ylower + 0.25}]
+pin pon m3 [expr {-$e}] [expr {$ylower - 0.2}] 0.2 [expr {$ylower + 0.2}]
+rect m3 -0.2 [expr {$ylower - 0.2}] 0.2 [expr {$yupper + 0.2}]
+rect m3 -0.2 [expr {$yupper - 0.2}] $e [expr {$yupper + 0.2}]
+dict for {net x} $xout {
+    via via3 $x [expr {$net eq "pop" ? $yupper : $ylower}]
+    rect m4 [expr {$x - 0.25}] [expr {$bottom - 0.25}] [expr {$x + 0.25}] [expr {$yupper + 0.25}]
 }
+
+# switch gate lines
+dict for {net y} $switch_lines {
+    set x0 [expr {$net eq "vdd" ? -8.5 * $pitch : [dict get $xen $net]}]
+    set xg [dict get $xgate $net]
+    set x1 [expr {max([dict get $line_end $net] + 0.2, $xg + 0.25)}]
+    rect m3 [expr {$x0 - 0.25}] [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+    riser $xg [concat $y [dict get $gate_taps $xg]]
+}
+dict for {net x} $xen {
+    riser $x [list [dict get $enlines $net] [dict get $switch_lines $net]]
+}
+
+# vss rings
+set yv [expr {$ysw - 1.795}]
+rect m1 [expr {$xcol - 1.03}] [expr {$yv - 0.08}] [expr {$switch_end + 0.59}] [expr {$yv + 0.08}]
+rect m1 [expr {$xcol - 1.03}] [expr {[strip 63] - 1.875}] [expr {$xcol - 0.87}] $yv
+rect m1 [expr {$xcol - 1.03}] [expr {$yr + $edge - 0.08}] [expr {-$rim + 0.3}] [expr {$yr + $edge + 0.08}]
 
 finish odelia_preamp
 quit -noprompt
