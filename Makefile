@@ -139,7 +139,7 @@ long: netlist extracted
 # the datasheet's plots from one run of signoff/odelia.toml, drawn only from what prep.tcl copies
 # into build/plots; a missing table stops it
 RUN ?= build/signoff/odelia
-PLOTS := noise step offset overload gain
+PLOTS := noise noise_settings step offset overload gain
 plots:
 	@command -v gnuplot >/dev/null || { root=$$(test "$$(id -u)" = 0 || echo sudo); \
 	  $$root apt-get update -qq && DEBIAN_FRONTEND=noninteractive \

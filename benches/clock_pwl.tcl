@@ -143,7 +143,7 @@ foreach name {tran offset fullscale model level settings} {
 # constant-gm cell starts from its zero state), vddc over tvddc-tvddc_full, with a corner every
 # 100 ns on each ramp; the core rail waits at 1 mV, not at exactly 0 V, since with every terminal of
 # the thin-oxide gates at exactly 0 V the simulation met a NaN during the vdd ramp. The clock's
-# high level follows vddc; Vhold's corners cover the start of the loop.
+# high level follows vddc; Vhold's corners cover the vddc ramp and the start of the loop.
 set fh [open_include $out powerup "the powerup bench's timing, supplies and clock"]
 set on [timing::get powerup tvddc]
 set full [timing::get powerup tvddc_full]
@@ -152,5 +152,5 @@ ramp_source $fh Iib "vdd ibias" 0 1e-6 [timing::get powerup tibias] [timing::get
 ramp_source $fh Vcm "vcm 0" 0 1.5 0 10e-6 100e-9
 ramp_source $fh Vddc "vddc 0" 1e-3 "{vddc}" $on $full 100e-9
 write_clock $fh [timing::get powerup tend] [timing::get powerup thigh] [timing::get powerup tstart] "{vddc}" [list $on $full]
-write_hold $fh [list $full [timing::get powerup hold_end]]
+write_hold $fh [list $on [timing::get powerup hold_end]]
 close $fh

@@ -5,9 +5,9 @@ ODELIA whole circuit: power-up at +10 mV, chopping at 50 kHz
 .options trtol=15
 .param vfs = 10m
 
-* timing, supplies and clock: vdd and vcm from 0 V over 10 us, ibias 50 us after vdd, vddc after
-* it (tvddc-tvddc_full), a corner every 100 ns on each ramp; the clock's high level follows vddc;
-* Vhold, whose corners hold the time step short where the loop starts
+* timing, supplies and clock: vdd and vcm from 0 V over 10 us, ibias 50 us after vdd, vddc 50 us
+* after ibias, a corner every 100 ns on each ramp; the clock's high level follows vddc; Vhold,
+* whose corners hold the time step short where the loop starts
 .include "../build/clk/powerup.inc"
 .include "settings.inc"
 Rck ck clk 1k

@@ -6,11 +6,13 @@ set half [device sg13_hv_pmos w 10 l 2 nf 5 guard 1 topc 0 botc 1 set_y_to_guard
 set tail [device sg13_hv_pmos w 2 l 4 nf 1 guard 1 topc 1 botc 0 set_y_to_guard 0.52]
 set small [device sg13_hv_pmos w 1 l 1 nf 1 guard 1 topc 1 botc 0 set_y_to_guard 0.52]
 set nsw [device sg13_hv_nmos w 2 l 0.5 nf 1 guard 1 topc 0 botc 1 set_y_to_guard 0.52]
-set load [device rppd w 0.5 l 126 nx 66 bar 0 vias 0 guard 1]
+set psw [device sg13_hv_pmos w 2 l 0.5 nf 1 guard 1 topc 0 botc 1 set_y_to_guard 0.52]
+set load [device rppd w 0.5 l 127.5 nx 66 bar 0 vias 0 guard 1]
 
 # gates by unit
 set enable {1 vdd 2 en1 3 en2 4 en2}
 set disable {2 en1b 3 en2b 4 en2b}
+set drain_gate {1 vss 2 en1b 3 en2b 4 en2b}
 set bias {1 ib 2 gate2 3 gate3 4 gate4}
 
 # metal 4 riser, vias at ys
@@ -27,6 +29,13 @@ proc stack {x y} {
     via via2 $x $y
     via via3 $x $y
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# metal 1 to metal 3; the metal 2 pad keeps M2.d
+proc tap {x y} {
+    via via1 $x $y
+    via via2 $x $y
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
 }
 
 # tail row about the diode
@@ -154,9 +163,9 @@ foreach x [list $xfirst [expr {-$xfirst}]] {
     rect m2 [expr {$x - 0.15}] [expr {$ytail + 1.795}] [expr {$x + 0.15}] [expr {$ysmall - 1.295}]
 }
 # enable lines
-set xen {en1 -150.0 en2 -150.8}
+set xen {en1 -150.0 en2 -150.8 en1b -151.6 en2b -152.4}
 dict for {net y} $enlines {
-    pin $net m3 [expr {[dict get $xen en2] - 0.25}] [expr {$y - 0.2}] [expr {0.5 - $xfirst}] [expr {$y + 0.2}]
+    pin $net m3 [expr {[dict get $xen en2b] - 0.25}] [expr {$y - 0.2}] [expr {0.5 - $xfirst}] [expr {$y + 0.2}]
 }
 
 # Input rows: each unit reads A1 B1 B2 A2 over A2 B2 B1 A1, halves in their own wells, so the
@@ -226,10 +235,14 @@ set xs [lsort -real [concat {*}[dict values $spans]]]
 dict for {net yt} $gates {
     pin $net m3 [expr {[lindex $xs 0] - 0.3}] [expr {$yt - 0.2}] [expr {[lindex $xs end] + 0.3}] [expr {$yt + 0.2}]
 }
-# dummies to vdd
+# Dummies and drain switch wells (ring at yw) to vdd. The drain gate lines take the places of the
+# lines they replaced, vss nearest: other orders left pon 0.3 fF above pop.
 set ysw -24.0
-set switch_lines {vdd -27.3 en1 -28.2 en2 -29.1}
+set yw [expr {$ysw - 1.795}]
+set switch_lines {vss -27.3 en1b -28.2 en2b -29.1 vdd -30.0 en1 -30.9 en2 -31.8}
 riser [expr {-8.5 * $pitch}] [list [dict get $tracks vdd] $yrow [expr {-$yrow}] [dict get $switch_lines vdd]]
+tap [expr {-8.5 * $pitch}] $yw
+stack [expr {-8.5 * $pitch}] $yw
 riser [expr {8.5 * $pitch}] [list [dict get $tracks vdd] $yrow [expr {-$yrow}]]
 
 # Unit risers and drain switches. Every riser spans both rows, and every switch strip reaches
@@ -246,7 +259,7 @@ foreach k {1 2 3 4} {
         lappend ys [expr {-[lindex $ys 0]}]
         riser [expr {$uc + $dx * $pitch}] $ys [expr {-$edge_row}]
     }
-    set line [dict get $enable $k]
+    set line [dict get $drain_gate $k]
     set ys [expr {$k < 3 ? [list $ylower $yupper] : [list $yupper $ylower]}]
     foreach {net dx} {n -0.5 p 0.5} yo $ys {
         set x [expr {$uc + $dx * $pitch}]
@@ -255,7 +268,7 @@ foreach k {1 2 3 4} {
             [expr {-$yrow - [dict get [lindex $bodies 1] $net]}] $yland] $edge_row
         # inner strip under the riser
         set xsw [expr {$x + $side * 0.44}]
-        place $nsw $xsw $ysw
+        place $psw $xsw $ysw
         foreach xs [list $x [expr {$x + $side * 0.88}]] {
             rect m2 [expr {$xs - 0.1}] [expr {$ysw + 0.9}] [expr {$xs + 0.1}] [expr {$yland + 0.15}]
         }
@@ -281,8 +294,8 @@ proc strip {i} {
     return [expr {$yr - ($i - 32.5) * 0.98}]
 }
 # left side: lanes, outputs, switches
-set xout {pop -72.8 pon -72.0}
-set xcol -76.0
+set xout {pop -73.8 pon -73.0}
+set xcol -77.0
 set xgate {vdd -79.0 en1 -79.8 en2 -80.6}
 set bottom [expr {$yr - $edge}]
 set gate_taps {}
@@ -294,7 +307,7 @@ foreach k {1 2 3 4} {
         n [list [expr {$b + 7}] [expr {$b + 4}] [expr {$b + 3}] $b \
             [expr {$a + 6}] [expr {$a + 5}] [expr {$a + 2}] [expr {$a + 1}]]]
     foreach {side units} $chains {
-        set lane [expr {-65.2 - 0.8 * (2 * (4 - $k) + ($side eq "n"))}]
+        set lane [expr {-66.2 - 0.8 * (2 * (4 - $k) + ($side eq "n"))}]
         # joins at alternate ends; the fourth, between the halves, always on a lane (unit 4's
         # is only two strips long)
         set end 1
@@ -366,22 +379,32 @@ dict for {net x} $xout {
     rect m4 [expr {$x - 0.25}] [expr {$bottom - 0.25}] [expr {$x + 0.25}] [expr {$yupper + 0.25}]
 }
 
-# switch gate lines
+# switch gate lines: drain switches' to their last switch, load switches' to their column risers
+set xv [expr {$xcol - 0.95}]
 dict for {net y} $switch_lines {
-    set x0 [expr {$net eq "vdd" ? -8.5 * $pitch : [dict get $xen $net]}]
-    set xg [dict get $xgate $net]
-    set x1 [expr {max([dict get $line_end $net] + 0.2, $xg + 0.25)}]
+    switch $net {
+        vdd {set x0 [expr {-8.5 * $pitch}]}
+        vss {set x0 [expr {-6.5 * $pitch - 0.44}]}
+        default {set x0 [dict get $xen $net]}
+    }
+    if {[dict exists $xgate $net]} {
+        set xg [dict get $xgate $net]
+        set x1 [expr {$xg + 0.25}]
+        riser $xg [concat $y [dict get $gate_taps $xg]]
+    } else {
+        set x1 [expr {max([dict get $line_end $net], $xv) + 0.25}]
+    }
     rect m3 [expr {$x0 - 0.25}] [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
-    riser $xg [concat $y [dict get $gate_taps $xg]]
 }
 dict for {net x} $xen {
     riser $x [list [dict get $enlines $net] [dict get $switch_lines $net]]
 }
 
-# vss rings
-set yv [expr {$ysw - 1.795}]
-rect m1 [expr {$xcol - 1.03}] [expr {$yv - 0.08}] [expr {$switch_end + 0.59}] [expr {$yv + 0.08}]
-rect m1 [expr {$xcol - 1.03}] [expr {[strip 63] - 1.875}] [expr {$xcol - 0.87}] $yv
+# well ring, vss column to the vss gate line, load ring
+rect m1 [expr {-8.5 * $pitch - 0.15}] [expr {$yw - 0.08}] [expr {$switch_end + 0.59}] [expr {$yw + 0.08}]
+set y [dict get $switch_lines vss]
+rect m1 [expr {$xcol - 1.03}] [expr {[strip 63] - 1.875}] [expr {$xcol - 0.87}] $y
+tap $xv $y
 rect m1 [expr {$xcol - 1.03}] [expr {$yr + $edge - 0.08}] [expr {-$rim + 0.3}] [expr {$yr + $edge + 0.08}]
 
 finish odelia_preamp

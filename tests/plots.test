@@ -51,9 +51,23 @@ test plots-step-no-table {a run whose table is missing fails} -body {
 } -returnCodes error -match glob -result {*cannot read*tran.dat}
 test plots-noise-no-table {a noise run without meas/noise.tcl's band table fails} -body {
     set run [file join $tmp noise_no_table]
-    put [file join $run spec noise tt run.log] "noise_band_uv = 1.2"
-    plots::noise $run tt $tmp
+    put [file join $run spec noise tt run.log] "noise_band_uv = 1.2\nfloor_nv = 38.9"
+    plots::noise $run tt tt tt $tmp
 } -returnCodes error -match glob -result {*cannot read*noise_band.dat}
+test plots-noise-setting {a setting's run: its folder by pwr0 and pwr1, its floor and band in the title} -body {
+    set run [file join $tmp noise_setting]
+    set d [file join $run spec noise tt_pwr0_0_pwr1_1]
+    put [file join $d run.log] ""
+    put [file join $d post.log] "floor_nv = 32.3\nnoise_band_uv = 0.91"
+    put [file join $d noise_band.dat] "freq_hz density_nv front_nv back_nv gain_vv\n10 33 32 3 100\n100 32.3 32 2 100"
+    plots::noise $run [dict get [plots::setting_dirs tt] ln] set_ln "ln, tt" $tmp
+    rows [file join $tmp noise_set_ln.dat]
+} -result {{"ln, tt, 32.3 nV/rtHz, 0.91 uV rms" density_nv} {10 33} {100 32.3}}
+test plots-noise-no-floor {a noise run that printed no floor fails} -body {
+    set run [file join $tmp noise_no_floor]
+    put [file join $run spec noise tt run.log] "noise_band_uv = 1.2"
+    plots::noise $run tt tt tt $tmp
+} -returnCodes error -match glob -result {*prints no floor_nv*}
 proc gain_run {name csv} {
     set run [file join $::tmp $name]
     put [file join $run spec model tt model_gain.csv] $csv

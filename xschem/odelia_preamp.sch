@@ -151,15 +151,15 @@ N 410 -540 500 -540 {}
 N 500 -540 500 -570 {}
 C {devices/lab_pin.sym} -20 -540 0 0 {name=l32 sig_type=std_logic lab=drainp1}
 C {devices/lab_pin.sym} 500 -540 0 1 {name=l33 sig_type=std_logic lab=drainn1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 50 -510 0 0 {name=MDP1 w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 30 -510 0 0 {name=l34 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 50 -510 0 0 {name=MDP1 w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 30 -510 0 0 {name=l34 sig_type=std_logic lab=vss}
 N 70 -510 110 -510 {}
-C {devices/lab_pin.sym} 110 -510 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 430 -510 0 1 {name=MDN1 w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 450 -510 0 1 {name=l36 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 110 -510 0 1 {name=l35 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 430 -510 0 1 {name=MDN1 w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 450 -510 0 1 {name=l36 sig_type=std_logic lab=vss}
 N 410 -510 370 -510 {}
-C {devices/lab_pin.sym} 370 -510 0 0 {name=l37 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 70 -400 0 0 {name=RLP1 w=0.5u l=1008u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 370 -510 0 0 {name=l37 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 70 -400 0 0 {name=RLP1 w=0.5u l=1020u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 70 -480 70 -455 {}
 N 70 -455 70 -430 {}
 N 70 -455 10 -455 {}
@@ -173,7 +173,7 @@ N 70 -370 70 -355 {}
 N 70 -355 70 -340 {}
 C {devices/lab_pin.sym} 70 -355 0 0 {name=l40 sig_type=std_logic lab=sharep1}
 C {devices/gnd.sym} 70 -280 0 0 {name=l41 lab=vss global=false}
-C {sg13g2_pr/rppd.sym} 410 -400 0 0 {name=RLN1 w=0.5u l=1008u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 410 -400 0 0 {name=RLN1 w=0.5u l=1020u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 410 -480 410 -455 {}
 N 410 -455 410 -430 {}
 N 410 -455 470 -455 {}
@@ -258,15 +258,15 @@ N 1210 -540 1300 -540 {}
 N 1300 -540 1300 -570 {}
 C {devices/lab_pin.sym} 780 -540 0 0 {name=l60 sig_type=std_logic lab=drainp2}
 C {devices/lab_pin.sym} 1300 -540 0 1 {name=l61 sig_type=std_logic lab=drainn2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 850 -510 0 0 {name=MDP2 w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 830 -510 0 0 {name=l62 sig_type=std_logic lab=en1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 850 -510 0 0 {name=MDP2 w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 830 -510 0 0 {name=l62 sig_type=std_logic lab=en1b}
 N 870 -510 910 -510 {}
-C {devices/lab_pin.sym} 910 -510 0 1 {name=l63 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1230 -510 0 1 {name=MDN2 w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1250 -510 0 1 {name=l64 sig_type=std_logic lab=en1}
+C {devices/lab_pin.sym} 910 -510 0 1 {name=l63 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1230 -510 0 1 {name=MDN2 w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1250 -510 0 1 {name=l64 sig_type=std_logic lab=en1b}
 N 1210 -510 1170 -510 {}
-C {devices/lab_pin.sym} 1170 -510 0 0 {name=l65 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 870 -400 0 0 {name=RLP2 w=0.5u l=1008u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1170 -510 0 0 {name=l65 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 870 -400 0 0 {name=RLP2 w=0.5u l=1020u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 870 -480 870 -455 {}
 N 870 -455 870 -430 {}
 N 870 -455 810 -455 {}
@@ -280,7 +280,7 @@ N 870 -370 870 -355 {}
 N 870 -355 870 -340 {}
 C {devices/lab_pin.sym} 870 -355 0 0 {name=l68 sig_type=std_logic lab=sharep2}
 C {devices/gnd.sym} 870 -280 0 0 {name=l69 lab=vss global=false}
-C {sg13g2_pr/rppd.sym} 1210 -400 0 0 {name=RLN2 w=0.5u l=1008u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1210 -400 0 0 {name=RLN2 w=0.5u l=1020u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1210 -480 1210 -455 {}
 N 1210 -455 1210 -430 {}
 N 1210 -455 1270 -455 {}
@@ -365,15 +365,15 @@ N 2010 -540 2100 -540 {}
 N 2100 -540 2100 -570 {}
 C {devices/lab_pin.sym} 1580 -540 0 0 {name=l88 sig_type=std_logic lab=drainp3}
 C {devices/lab_pin.sym} 2100 -540 0 1 {name=l89 sig_type=std_logic lab=drainn3}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1650 -510 0 0 {name=MDP3 w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1630 -510 0 0 {name=l90 sig_type=std_logic lab=en2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1650 -510 0 0 {name=MDP3 w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1630 -510 0 0 {name=l90 sig_type=std_logic lab=en2b}
 N 1670 -510 1710 -510 {}
-C {devices/lab_pin.sym} 1710 -510 0 1 {name=l91 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2030 -510 0 1 {name=MDN3 w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2050 -510 0 1 {name=l92 sig_type=std_logic lab=en2}
+C {devices/lab_pin.sym} 1710 -510 0 1 {name=l91 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2030 -510 0 1 {name=MDN3 w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2050 -510 0 1 {name=l92 sig_type=std_logic lab=en2b}
 N 2010 -510 1970 -510 {}
-C {devices/lab_pin.sym} 1970 -510 0 0 {name=l93 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1670 -400 0 0 {name=RLP3 w=0.5u l=1008u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1970 -510 0 0 {name=l93 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 1670 -400 0 0 {name=RLP3 w=0.5u l=1020u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1670 -480 1670 -455 {}
 N 1670 -455 1670 -430 {}
 N 1670 -455 1610 -455 {}
@@ -387,7 +387,7 @@ N 1670 -370 1670 -355 {}
 N 1670 -355 1670 -340 {}
 C {devices/lab_pin.sym} 1670 -355 0 0 {name=l96 sig_type=std_logic lab=sharep3}
 C {devices/gnd.sym} 1670 -280 0 0 {name=l97 lab=vss global=false}
-C {sg13g2_pr/rppd.sym} 2010 -400 0 0 {name=RLN3 w=0.5u l=1008u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2010 -400 0 0 {name=RLN3 w=0.5u l=1020u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 2010 -480 2010 -455 {}
 N 2010 -455 2010 -430 {}
 N 2010 -455 2070 -455 {}
@@ -472,15 +472,15 @@ N 2810 -540 2900 -540 {}
 N 2900 -540 2900 -570 {}
 C {devices/lab_pin.sym} 2380 -540 0 0 {name=l116 sig_type=std_logic lab=drainp4}
 C {devices/lab_pin.sym} 2900 -540 0 1 {name=l117 sig_type=std_logic lab=drainn4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2450 -510 0 0 {name=MDP4 w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2430 -510 0 0 {name=l118 sig_type=std_logic lab=en2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2450 -510 0 0 {name=MDP4 w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2430 -510 0 0 {name=l118 sig_type=std_logic lab=en2b}
 N 2470 -510 2510 -510 {}
-C {devices/lab_pin.sym} 2510 -510 0 1 {name=l119 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2830 -510 0 1 {name=MDN4 w=2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2850 -510 0 1 {name=l120 sig_type=std_logic lab=en2}
+C {devices/lab_pin.sym} 2510 -510 0 1 {name=l119 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2830 -510 0 1 {name=MDN4 w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2850 -510 0 1 {name=l120 sig_type=std_logic lab=en2b}
 N 2810 -510 2770 -510 {}
-C {devices/lab_pin.sym} 2770 -510 0 0 {name=l121 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2470 -400 0 0 {name=RLP4 w=0.5u l=1008u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2770 -510 0 0 {name=l121 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 2470 -400 0 0 {name=RLP4 w=0.5u l=1020u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 2470 -480 2470 -455 {}
 N 2470 -455 2470 -430 {}
 N 2470 -455 2410 -455 {}
@@ -494,7 +494,7 @@ N 2470 -370 2470 -355 {}
 N 2470 -355 2470 -340 {}
 C {devices/lab_pin.sym} 2470 -355 0 0 {name=l124 sig_type=std_logic lab=sharep4}
 C {devices/gnd.sym} 2470 -280 0 0 {name=l125 lab=vss global=false}
-C {sg13g2_pr/rppd.sym} 2810 -400 0 0 {name=RLN4 w=0.5u l=1008u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2810 -400 0 0 {name=RLN4 w=0.5u l=1020u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 2810 -480 2810 -455 {}
 N 2810 -455 2810 -430 {}
 N 2810 -455 2870 -455 {}
@@ -517,11 +517,11 @@ T {no floating node} -430 -925 0 0 0.2 0.2 {}
 T {inputs: 100/2 um, 5 fingers,} -430 -640 0 0 0.2 0.2 {}
 T {1.5 uA, gm/ID ~21 /V,} -430 -620 0 0 0.2 0.2 {}
 T {own n-well at source} -430 -600 0 0 0.2 0.2 {}
-T {drain switch: 2/0.5 um,} -430 -525 0 0 0.2 0.2 {}
-T {drop below 25 mV} -430 -505 0 0 0.2 0.2 {}
-T {share: 8 strips 0.5/126 um,} -430 -420 0 0 0.2 0.2 {}
+T {drain switch: PMOS 2/0.5 um,} -430 -525 0 0 0.2 0.2 {}
+T {on with its gate at vss} -430 -505 0 0 0.2 0.2 {}
+T {share: 8 strips 0.5/127.5 um,} -430 -420 0 0 0.2 0.2 {}
 T {~2 RL0, one symbol} -430 -400 0 0 0.2 0.2 {}
 T {load switch: 2/0.5 um,} -430 -320 0 0 0.2 0.2 {}
 T {r_on < 0.25% of share} -430 -300 0 0 0.2 0.2 {}
-T {Without the drain switches an off unit's channels join the outputs to its floating sources once the outputs sit above the ports (70 C, PTAT bias): A fell by 24% in low power at ff, 70 C.} -100 -230 0 0 0.25 0.25 {}
-T {Each share is 8 strips of 0.5/126 um, drawn as one symbol (LVS merges series strips); 126 um, not 122, centres A near 15.8 at tt.} -100 -200 0 0 0.25 0.25 {}
+T {Without the drain switches an off unit's channels join the outputs to its floating sources once the outputs sit above the ports (70 C, PTAT bias): A fell by 24% in low power at ff, 70 C. The drain switches are PMOS: an NMOS with its gate at 3.0 V barely passes the 1.8 V output common mode of ss, 70 C, and took 2.3% off A there.} -100 -230 0 0 0.25 0.25 {}
+T {Each share is 8 strips of 0.5/127.5 um, drawn as one symbol (LVS merges series strips); 127.5 um puts the geometric mean of the corners' -3 dB points near 0.99 kHz.} -100 -200 0 0 0.25 0.25 {}

@@ -1,4 +1,7 @@
 * odelia_preamp block bench: gain of each port and gm/ID of the input devices, in each setting
+* A comes from 0.5 mV steps: at the sign-off's reltol of 1e-3 the solver alone moved it by up to 1%
+* between settings at ss_hot on the extracted cell, so these operating points are solved to 1e-4
+.options reltol=1e-4
 Vcm cm 0 dc 1.5
 Vda ap cm dc 0
 Eap an cm ap cm -1

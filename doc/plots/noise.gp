@@ -9,5 +9,5 @@ set xrange [10:2000]
 set xlabel "frequency, Hz"
 set ylabel "input noise density, nV/rtHz"
 set title "Input noise, an estimate from .noise with the modulators parked"
-set key outside right top title "corner, rms over\n10 Hz to f3dB" box
+set key outside right top title "corner, floor,\nrms over 10 Hz to f3dB" box
 plot for [c in corners] dir.'/noise_'.c.'.dat' using 1:2 with linespoints pt 7 ps 0.5 lw 1.5 title columnheader(1)

@@ -106,14 +106,21 @@ proc plots::overload {run corner out} {
     write [file join $out overload_$corner.dat] [format {"%s, %.2f ms" mean_v dev_pct} $corner $rec] $rows
 }
 
-# noise: the composed input density up to the -3 dB corner, as meas/noise.tcl wrote it
-proc plots::noise {run corner out} {
-    set d [rundir $run noise $corner]
+# noise: the composed input density up to the -3 dB corner, as meas/noise.tcl wrote it, of the
+# run in spec/noise/RUNDIR (a corner, or a corner and a setting), into OUT/noise_NAME.dat
+proc plots::noise {run rundir name label out} {
+    set d [rundir $run noise $rundir]
     set band [figure $d noise_band_uv]
+    set floor [figure $d floor_nv]
     set tab [odelia_meas::read_columns [file join $d noise_band.dat] {freq_hz density_nv}]
     set rows {}
     foreach f [dict get $tab freq_hz] n [dict get $tab density_nv] { lappend rows "$f $n" }
-    write [file join $out noise_$corner.dat] [format {"%s, %.2f uV rms" density_nv} $corner $band] $rows
+    write [file join $out noise_$name.dat] [format {"%s, %.1f nV/rtHz, %.2f uV rms" density_nv} $label $floor $band] $rows
+}
+
+# the settings' runs of a bench at a corner, by the rows' pwr0 and pwr1
+proc plots::setting_dirs {corner} {
+    list default $corner lp ${corner}_pwr0_1_pwr1_0 ln ${corner}_pwr0_0_pwr1_1 k3 ${corner}_pwr0_1_pwr1_1
 }
 
 # offset: the residual input offset of each mismatch sample at tt, in bins of `bin` uV
@@ -178,12 +185,16 @@ proc plots::main {run out} {
     foreach c $corners {
         step $run $c $out
         overload $run $c $out
-        noise $run $c $out
+        noise $run $c $c $c $out
         gain $run $c $out
+    }
+    foreach {setting dir} [setting_dirs tt] {
+        noise $run $dir set_$setting "$setting, tt" $out
     }
     lassign [offset $run [samples $limits offset_mc] 2.0 $out] n mean sigma
     set fh [open [file join $out run.gp] w]
     puts $fh "corners = \"$corners\""
+    puts $fh "settings = \"[dict keys [setting_dirs tt]]\""
     puts $fh [format "tover = %g; trelease = %g" [expr {[timing::get fullscale tover] * 1e3}] \
                   [expr {[timing::get fullscale trelease] * 1e3}]]
     puts $fh [format "samples = %d; mean = %.3f; sigma = %.3f" $n $mean $sigma]

@@ -282,6 +282,45 @@ the long benches equal to the run of 2430922).
    1.2 s a run. Icarus 13 also matched a `case` on strings to the wrong item, so the parameter names
    are compared with `==`, and it has no unpacked array parameters.
 
+35. **An off preamplifier unit still conducted.** A unit was first turned off at its tail and its
+   load shares alone. Its gates stay on the ports, so with the outputs above the ports its channels
+   joined the outputs to its floating sources: A spread over the four settings by 3.6% at ss_hot
+   with an ideal bias, and by up to 24% (ff, 70 C, low power) with the output common mode at the
+   1.72 V that the PTAT bias gives at 70 C (preamp block bench, schematic). Fix: a drain switch per
+   unit and side in series with the drains, and a hold that ties an off unit's sources to vdd, so
+   that every node of an off unit is driven and no operating point falls back to a transient one.
+   The spread is then at most 0.008% (schematic) and 0.03-0.24% on the extracted cell at
+   reltol 1e-3, 0.0006% at reltol 1e-6 (scratch runs of the block bench): solver noise. An off
+   unit's channel is formed, so the port capacitance depends on the setting: 1.41 pF (k = 4),
+   1.61 pF (k = 2) and 1.71 pF (k = 1) differential at tt; port swapping leaves the source-RC term
+   at 2 rs Cin fck / (1 + T), a few thousandths of a percent.
+36. **An NMOS drain switch cost A at ss_hot.** The first drain switches were NMOS with their gates at
+   vdd. At ss, 70 C and 3.0 V the output common mode is 1.81 V, and the switch, its body at vss,
+   barely conducts there: A read 15.44 at ss_hot against 15.80 at tt (extracted). Fix: PMOS drain
+   switches, their gates at vss, en1b or en2b: 15.68 at ss_hot against 15.96 at tt (schematic);
+   the rest of the difference is the bias cell's own temperature behaviour in moderate inversion.
+37. **The settings cell lost its state without vddc.** With vddc off and the pins low both pull-downs
+   of a shifter are off, and the low node floated: at ff, 0 C PMOS leakage lifted it to 1.09 V in
+   2 s, and the drivers then drew about 134 uA from vdd (pwr block bench, a 10 s hold). Fix: a weak
+   NMOS keeper (0.3/2 um) on each latch node; the flip point at ss_cold and 3.6 V moved from 0.81 to
+   0.87 V of vddc. Row pwr_hold.
+38. **The bias cell's bench reported a start time for a cell that never started.** It compared each
+   start-up with its own final value, and on a copy without ibias printed 0.17 us. Fix: the bench
+   compares against the operating point and fails when a run ends outside 5% of it.
+39. **The fullscale bench stopped again after the release.** With the settings' preamplifier,
+   fullscale at ss_cold stopped at 1.105 ms ("trouble with node ibias"), 5 us after Vhold's short
+   steps ended, and at ff_cold at 1.315-1.325 ms. Short steps over 0.3 ms after the release let
+   ss_cold run to its end (recovery 1.64 ms, on a copy of the sign-off deck), over 0.5 ms ff_cold
+   too (recovery 1.22 ms); the bench takes 0.5 ms. Gm1 with 1.5 times longer sinks (a noise attempt) stopped ss_cold at 0.525 ms, 25 us
+   into the overload, at the same time with corners every 0.2 us or 0.1 us; with the sinks as
+   before the same deck runs to its end, so that attempt was taken back. The Vhold windows now live
+   in benches/timing.tcl (hold_over, hold_release, hold_end).
+40. **The powerup bench stopped in the vddc ramp.** With ibias arriving 50 us after vdd and vddc at
+   62-67 us, ss_cold stopped at 65.9 us: the blocks were still coming up from their bias when the
+   clock chain started. Fix: vddc 50 us after ibias (112-117 us); ss_hot then stopped at 115.7 us,
+   in the ramp itself, and Vhold's short steps now start with the vddc ramp instead of after it:
+   ss_hot runs to its end (start-up 1.79 ms, on a copy of the sign-off deck).
+
 ## Clock-phase logic in the stock flow
 
 Figures of `tclsh flow/run.tcl` (commit d1186fc), the routed block on OpenRCX parasitics:
@@ -333,6 +372,29 @@ was 48 or less at every corner with idd at most 30 uA at tt. Noise bench, schema
 
 Attempt 2 meets the target at ss_hot, the worst corner; the floor at every corner is in the README.
 
+## Noise floor in low noise: attempts at 35 and 30 nV/rtHz
+
+The plan holds the low-noise setting (k = 4) to 35 nV/rtHz at every corner and 30 at tt, and the
+setting between (k = 3) to 40. Noise bench, every figure an estimate from .noise with the
+modulators parked; scratch copies of the sign-off configuration with the schematic preamplifier
+(A 15.76 at tt) unless a line says otherwise:
+
+| attempt | change | ln at tt | ln at ss_hot | k3 at ss_hot | kept |
+|---|---|---|---|---|---|
+| - | the first circuit with settings | 32.34 | 37.45 | 40.06 | |
+| 1 | Gm1's sinks and CMFB diode stacks 1.5 times longer (less current noise at the same current) | 32.02 | 37.06 | 39.70 | no: the fullscale bench at ss_cold then stops at 0.525 ms (failure 39) |
+| 2 | with 1, the divider unit halved to 22.5 kOhm, the plan's named way | 30.72 | 35.64 | 38.37 | no: misses both, and the 2.5 uA class-A pull-up of each buffer can then drive the divider only to full scale, not through the overload, unless each buffer takes 2 uA more (ln at 42 uA against 40) |
+| 3 | with 1, every PMOS current source of Gm1 at L = 16 um (gm/ID down by about 1.4) | 31.41 | 36.36 | 39.04 | no: fullscale_settled read 0.033% at ss_hot (0.010-0.019% before) and ss_cold stopped at 1.035 ms |
+| kept | A centred (load strips 127.5 um) and PMOS drain switches (failure 36), extracted preamp | 32.18 | 37.21 | 39.83 | yes: noise_k3 met |
+
+In low noise at tt the preamplifier's sixteen input units give 21.3 nV/rtHz, its loads 4.1, the
+divider's taps 12.8, Gm1 19.0 (its degeneration 9.4, the two tails 6.1 each, the two top sources 5.7
+each, the sink stacks 7.8 a side), the inmod and the fbmod 4.2 each and the back end 2.8. The plan's
+budget gives Gm1 11; its measured input noise, 0.30 uV/rtHz against the 0.25 of its first budget,
+is the gap, and with attempts 1 to 3 together the estimate reaches 30.1 at tt and 35.1 at ss_hot,
+still short. noise_ln and noise_ln_tt stay in signoff/pending; the specification's 60 nV/rtHz holds
+in every setting.
+
 ## Preamplifier gain over corners: attempts at 15-18 V/V
 
 The plan asks A = 15-18 at every corner. With a constant bias current the weak-inversion gm of
@@ -345,8 +407,9 @@ the pairs follows 1/T, and A spans a ratio near 1.22 over the corners against th
 | 2 | 3 uA a device, loads 8 x 115 um | 14.62 | 14.00 | 14.53 | 17.12 |
 | 3 (kept) | 3 uA a device, loads 8 x 122 um | 15.48 | 14.79 | 15.39 | 18.11 |
 
-No load length fits both ends, and the bw row, which A serves, is met at every corner with margin
-(0.776-1.259 kHz). The row stays open as out of reach with these best figures.
+No load length fits both ends with a constant bias. The constant-gm cell (odelia_gmbias) removes
+the cause: the tails run at n UT ln(K) / Rb, so A becomes a ratio of rppd values, and the drawn
+preamplifier reads A = 15.7-16.1 at the four corners (preamp_gain, every setting).
 
 ## Crossings
 
