@@ -91,18 +91,38 @@ proc ramp_source {fh name nodes low high t0 t1 step} {
 }
 
 # Vhold, 0 V on a node of its own, with a corner every 0.2 us through each window {t0 t1 ...}
-# where the loop runs far from its state: these breakpoints hold the time step short there
-# (doc/design-notes.md, failure 22)
-proc write_hold {fh windows} {
-    puts $fh "* Vhold: corners every 0.2 us over $windows s"
-    puts -nonewline $fh "Vhold hold 0 pwl(0 0"
+# where the loop runs far from its state, and every 20 ns through each window of `fine`: these
+# breakpoints hold the time step short there (doc/design-notes.md, failures 22 and 41)
+proc write_hold {fh windows {fine {}}} {
+    set corners {}
     foreach {t0 t1} $windows {
-        for {set t $t0} {$t <= $t1 + 1e-12} {set t [expr {$t + 0.2e-6}]} {
-            puts -nonewline $fh [format "\n+ %.7e 0" $t]
-        }
+        for {set t $t0} {$t <= $t1 + 1e-12} {set t [expr {$t + 0.2e-6}]} { lappend corners [format %.7e $t] }
+    }
+    foreach {t0 t1} $fine {
+        for {set t $t0} {$t <= $t1 + 1e-12} {set t [expr {$t + 20e-9}]} { lappend corners [format %.7e $t] }
+    }
+    puts $fh "* Vhold: corners every 0.2 us over $windows s, every 20 ns over [expr {[llength $fine] / 2}] windows"
+    puts -nonewline $fh "Vhold hold 0 pwl(0 0"
+    foreach t [lsort -real -unique $corners] {
+        if {$t > 0} { puts -nonewline $fh "\n+ $t 0" }
     }
     puts $fh " )"
     puts $fh "Rhold hold 0 1k"
+}
+
+# the windows of `span` after each clock edge within t0-t1 (the clock as write_clock draws it)
+proc edge_windows {name t0 t1 span} {
+    set high [timing::get $name thigh]
+    set start [timing::get $name tstart]
+    set windows {}
+    for {set k 0} {$k * $timing::period - $start <= $t1} {incr k} {
+        set a [expr {$k * $timing::period - $start}]
+        foreach centre [list $high $timing::period] {
+            set e [expr {$a + $centre}]
+            if {$e >= $t0 && $e <= $t1} { lappend windows $e [expr {$e + $span}] }
+        }
+    }
+    return $windows
 }
 
 # the bench's timing, as .param for its netlist and .csparam for its control section
@@ -133,8 +153,9 @@ foreach name {tran offset fullscale model level settings} {
         # the overload and its release
         set tover [timing::get $name tover]
         set trel [timing::get $name trelease]
-        write_hold $fh [list $tover [expr {$tover + [timing::get $name hold_over]}] \
-                            $trel [expr {$trel + [timing::get $name hold_release]}]]
+        set rel_end [expr {$trel + [timing::get $name hold_release]}]
+        write_hold $fh [list $tover [expr {$tover + [timing::get $name hold_over]}] $trel $rel_end] \
+            [edge_windows $name $trel $rel_end [timing::get $name fine_edge]]
     }
     close $fh
 }
@@ -143,7 +164,8 @@ foreach name {tran offset fullscale model level settings} {
 # constant-gm cell starts from its zero state), vddc over tvddc-tvddc_full, with a corner every
 # 100 ns on each ramp; the core rail waits at 1 mV, not at exactly 0 V, since with every terminal of
 # the thin-oxide gates at exactly 0 V the simulation met a NaN during the vdd ramp. The clock's
-# high level follows vddc; Vhold's corners cover the vddc ramp and the start of the loop.
+# high level follows vddc; Vhold's corners cover the vddc ramp and the start of the loop, every 20 ns
+# through the ibias and vddc ramps and fine_after beyond each.
 set fh [open_include $out powerup "the powerup bench's timing, supplies and clock"]
 set on [timing::get powerup tvddc]
 set full [timing::get powerup tvddc_full]
@@ -152,5 +174,7 @@ ramp_source $fh Iib "vdd ibias" 0 1e-6 [timing::get powerup tibias] [timing::get
 ramp_source $fh Vcm "vcm 0" 0 1.5 0 10e-6 100e-9
 ramp_source $fh Vddc "vddc 0" 1e-3 "{vddc}" $on $full 100e-9
 write_clock $fh [timing::get powerup tend] [timing::get powerup thigh] [timing::get powerup tstart] "{vddc}" [list $on $full]
-write_hold $fh [list $on [timing::get powerup hold_end]]
+write_hold $fh [list $on [timing::get powerup hold_end]] \
+    [list [timing::get powerup tibias] [expr {[timing::get powerup tibias_full] + [timing::get powerup fine_after]}] \
+          $on [expr {$full + [timing::get powerup fine_after]}]]
 close $fh

@@ -19,9 +19,10 @@ namespace eval timing {
 
     # fullscale: +10 mV from the preset, the 20 mV overload over tover-trelease, then -10 mV for
     # 3 ms, the ringing of the slowest corner's recovery; short steps (Vhold's corners) for hold_over
-    # after tover and hold_release after trelease
+    # after tover and hold_release after trelease, and 20 ns steps for fine_edge after each clock
+    # edge of the latter
     dict set bench fullscale {thigh 10.0e-6 tstart 5.0e-6 tover 0.5e-3 trelease 1.0e-3 tend 4.0e-3
-        hold_over 0.1e-3 hold_release 0.5e-3}
+        hold_over 0.1e-3 hold_release 0.5e-3 fine_edge 1.0e-6}
 
     # model: the model bench's transistor step, zero over tzero-tstep, the 2 mV step at tstep, the
     # record to 0.5 ms past the slowest corner's settling (the final value comes from a level run);
@@ -38,9 +39,9 @@ namespace eval timing {
 
     # powerup: vdd and vcm rise over 0-10 us, ibias over tibias-tibias_full, 50 us after vdd, and
     # vddc over tvddc-tvddc_full, 50 us after ibias; the clock follows vddc; +10 mV throughout;
-    # short steps from tvddc to hold_end
+    # short steps from tvddc to hold_end, 20 ns steps through each ramp and fine_after beyond it
     dict set bench powerup {thigh 10.0e-6 tstart 0 tibias 50e-6 tibias_full 60e-6 tvddc 112e-6 tvddc_full 117e-6
-        tend 3.0e-3 hold_end 0.45e-3}
+        tend 3.0e-3 hold_end 0.45e-3 fine_after 5e-6}
 
     # the share of each period in p1, which the preset weighs the two phases with
     proc p1_share {name} {

@@ -321,6 +321,26 @@ the long benches equal to the run of 2430922).
    in the ramp itself, and Vhold's short steps now start with the vddc ramp instead of after it:
    ss_hot runs to its end (start-up 1.79 ms, on a copy of the sign-off deck).
 
+41. **The fullscale and powerup benches stopped with every step refused.** After the preamplifier's
+   PMOS drain switches (failure 36), fullscale at ss_cold stopped 0.3 us after a p2-to-p1 edge in
+   the recovery (1.0553 ms on the schematic netlists, 1.0753 ms with the extracted core), and
+   powerup at tt, ff_cold and ss_hot stopped at 115.2-115.7 us, as the settings cell's latches flip
+   in the vddc ramp, each time with the step cut to 1.25e-18 s and "trouble with node ibias"
+   (ibias is only the first node that ngspice tests). The extraction is not the cause: the
+   fullscale deck on the schematic netlists stops the same way, and so do copies with the
+   extracted core stripped of all wiring capacitance, of its junction areas, or with its 66 load
+   strips joined into their 8 chains. On copies of the stopping decks (from 1.0545 ms and from
+   115.1 us, a few microseconds each) steps held short ran the failing windows through: a 50 ns
+   maximum step in the fullscale window, 20 ns in the powerup one. There trtol 7, itl4 50,
+   gmin 1e-12, rshunt 1e14, reltol 5e-4 and 2e-4 and trapezoidal integration did not help.
+   Backward Euler (maxord 1) passed both windows, but then stopped fullscale at ff_cold on a clock
+   edge (1.225 ms) and doubled the run time (1375-1449 s a fullscale run); reltol 1e-4 ran powerup
+   through at three corners in 762-1077 s and did not finish ss_cold within signoff's 30 minutes.
+   Fix: Vhold's corners every 20 ns for 1 us after each clock edge of the fullscale bench's
+   release window, and through the powerup bench's ibias and vddc ramps and 5 us beyond each
+   (benches/timing.tcl, fine_edge and fine_after): every corner of both benches then runs to its
+   end at reltol 1e-3 (fullscale 513-566 s, powerup 357-920 s a run, eight started at once).
+
 ## Clock-phase logic in the stock flow
 
 Figures of `tclsh flow/run.tcl` (commit d1186fc), the routed block on OpenRCX parasitics:
@@ -385,7 +405,7 @@ modulators parked; scratch copies of the sign-off configuration with the schemat
 | 1 | Gm1's sinks and CMFB diode stacks 1.5 times longer (less current noise at the same current) | 32.02 | 37.06 | 39.70 | no: the fullscale bench at ss_cold then stops at 0.525 ms (failure 39) |
 | 2 | with 1, the divider unit halved to 22.5 kOhm, the plan's named way | 30.72 | 35.64 | 38.37 | no: misses both, and the 2.5 uA class-A pull-up of each buffer can then drive the divider only to full scale, not through the overload, unless each buffer takes 2 uA more (ln at 42 uA against 40) |
 | 3 | with 1, every PMOS current source of Gm1 at L = 16 um (gm/ID down by about 1.4) | 31.41 | 36.36 | 39.04 | no: fullscale_settled read 0.033% at ss_hot (0.010-0.019% before) and ss_cold stopped at 1.035 ms |
-| kept | A centred (load strips 127.5 um) and PMOS drain switches (failure 36), extracted preamp | 32.18 | 37.21 | 39.83 | yes: noise_k3 met |
+| kept | A centred (load strips 127.5 um) and PMOS drain switches (failure 36), extracted preamp | 32.17 | 37.20 | 39.82 | yes: noise_k3 met |
 
 In low noise at tt the preamplifier's sixteen input units give 21.3 nV/rtHz, its loads 4.1, the
 divider's taps 12.8, Gm1 19.0 (its degeneration 9.4, the two tails 6.1 each, the two top sources 5.7
@@ -468,11 +488,19 @@ to 0 (the model then takes them from w), the same run gives 0.0015 fC (a separat
 deck, build/signoff). The schematic gives 1e-7 fC or less at every corner. -0.108 fC is about
 0.5 uV of input offset (5 uV per fC).
 
-odelia_preamp on its extracted netlist gives the schematic's operating points to every printed
-digit at all four corners (A, gm/ID, output common mode and supply current): the extraction adds
-capacitance only. Its input nets carry 75.4-78.9 fF of wiring each (ap 75.46, an 75.40, bp 78.89,
-bn 78.90 fF), most of it to the common sources through the gate poly over the n-wells; pop and pon
-carry 85.5 and 86.7 fF, since the load chains of the two sides start on different units.
+The preamplifier drawn in four switched units (extraction of the current layout): its input nets
+carry 189.3 fF of wiring each on port A (ap 189.33, an 189.31 fF) and 205.0 fF on port B (bp
+205.05, bn 205.04 fF), most of it to the units' common sources through the gate poly over the
+n-wells, which are twice as many as in the first drawing; pop and pon carry 53.96 and 53.83 fF, the
+enable lines 71-85 fF each. The first drawing (one unit a side) gave the schematic's operating
+points to every printed digit at all four corners; the extraction adds capacitance only.
+
+Magic gives the body of each rppd strip a node of its own, joined to no device, which signoff ties
+down through 1e15 Ohm: in the preamplifier drawn in four units that is 66 nodes holding 928.5 fF
+of the cell's 2880.5 fF of wiring capacitance, 712.4 fF of it to vss and 211.2 fF between
+neighbouring strips (read from the extraction of the current layout). The kit's rppd model
+carries the body's capacitance to the substrate itself, so only the coupling between strips,
+whose ends carry neighbouring voltages of one load chain, is left out.
 
 ## Cost of a clock period
 
