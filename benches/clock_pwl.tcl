@@ -101,7 +101,7 @@ proc write_hold {fh windows {fine {}}} {
     foreach {t0 t1} $fine {
         for {set t $t0} {$t <= $t1 + 1e-12} {set t [expr {$t + 20e-9}]} { lappend corners [format %.7e $t] }
     }
-    puts $fh "* Vhold: corners every 0.2 us over $windows s, every 20 ns over [expr {[llength $fine] / 2}] windows"
+    puts $fh "* Vhold: corners every 0.2 us over [expr {[llength $windows] / 2}] windows, every 20 ns over [expr {[llength $fine] / 2}]"
     puts -nonewline $fh "Vhold hold 0 pwl(0 0"
     foreach t [lsort -real -unique $corners] {
         if {$t > 0} { puts -nonewline $fh "\n+ $t 0" }
@@ -156,6 +156,15 @@ foreach name {tran offset fullscale model level settings} {
         set rel_end [expr {$trel + [timing::get $name hold_release]}]
         write_hold $fh [list $tover [expr {$tover + [timing::get $name hold_over]}] $trel $rel_end] \
             [edge_windows $name $trel $rel_end [timing::get $name fine_edge]]
+    }
+    if {$name eq "settings"} {
+        # each change of the pins
+        set fine {}
+        foreach key {tln tlp tdefault} {
+            set t [timing::get $name $key]
+            lappend fine $t [expr {$t + [timing::get $name fine_after]}]
+        }
+        write_hold $fh {} $fine
     }
     close $fh
 }

@@ -11,10 +11,14 @@ Vp2b p2b 0 dc {vdd}
 Vfl c1p c1n dc 0
 Xpre vcm vcm vcm vcm ip in ibpre en1 en1b en2 en2b vdd 0 odelia_preamp
 Xdut ip in c1p c1n vcm cmo cmi ib p1 p1b p2 p2b vdd 0 odelia_gm1
-* loop broken for AC only
+* loop broken for AC only; 1 uF, not 1 F: with 1 F the ac solution at ss_cold was numerical noise
+* above 100 Hz (doc/design-notes.md, failure 42)
 Lbr cmo cmi 1G
-Cinj cmi inj 1
+Cinj cmi inj 1u
 Vinj inj 0 dc 0 ac 1
+* a start for the operating point near its solution: without it ngspice's own steps failed at
+* ff_cold in k3, and its transient start left C1 at 0.06 V
+.nodeset v(c1p)=1.5 v(cmo)=1.0 v(cmi)=1.0 v(ip)=1.41 v(in)=1.41
 .control
 ac dec 50 1 100meg
 let t = -v(cmo)/v(cmi)

@@ -282,7 +282,7 @@ proc write_gain_table {file corner levels outs tr vstep} {
 }
 
 # `overload` as the argument: the model's overload recovery against the fullscale bench's, a
-# make target outside CI (make model-overload)
+# make target outside CI (make long)
 set mode [expr {$argc ? [lindex $argv 0] : "step"}]
 if {$mode ni {step overload}} { puts stderr "model bench: unknown mode $mode"; exit 2 }
 set t_all [clock milliseconds]

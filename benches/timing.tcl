@@ -14,8 +14,9 @@ namespace eval timing {
     # (2.5-3.5 ms after the step, past the slowest corner's ringing)
     dict set bench tran {thigh 10.0e-6 tstart 5.0e-6 tzero 0.1e-3 tstep 0.3e-3 tend 3.8e-3}
 
-    # offset: 49.5% high, the low end of the accepted duty range; two windows of whole periods
-    dict set bench offset {thigh 9.9e-6 tstart 4.95e-6 tw1 0.3e-3 tw2 0.5e-3 tend 0.7e-3}
+    # offset: 49.5% high, the low end of the accepted duty range; two windows of seven whole
+    # periods, as late as the run allows (doc/design-notes.md, failure 42)
+    dict set bench offset {thigh 9.9e-6 tstart 4.95e-6 tw1 0.42e-3 tw2 0.56e-3 tend 0.7e-3}
 
     # fullscale: +10 mV from the preset, the 20 mV overload over tover-trelease, then -10 mV for
     # 3 ms, the ringing of the slowest corner's recovery; short steps (Vhold's corners) for hold_over
@@ -34,8 +35,9 @@ namespace eval timing {
     dict set bench level {thigh 10.0e-6 tstart 5.0e-6 tw1 0.1e-3 tw2 0.2e-3 tend 0.3e-3}
 
     # settings: a 2 mV input from the preset in the default setting, then ln at tln, lp at tlp and
-    # the default again at tdefault
-    dict set bench settings {thigh 10.0e-6 tstart 5.0e-6 tln 0.3e-3 tlp 1.8e-3 tdefault 3.3e-3 tend 4.8e-3}
+    # the default again at tdefault; 20 ns steps for fine_after after each change
+    dict set bench settings {thigh 10.0e-6 tstart 5.0e-6 tln 0.3e-3 tlp 1.8e-3 tdefault 3.3e-3 tend 4.8e-3
+        fine_after 5e-6}
 
     # powerup: vdd and vcm rise over 0-10 us, ibias over tibias-tibias_full, 50 us after vdd, and
     # vddc over tvddc-tvddc_full, 50 us after ibias; the clock follows vddc; +10 mV throughout;

@@ -1,8 +1,11 @@
 # Magic extracts every finger of a multi-finger device as its own MOS instance, and the whole
 # circuit then spends about half again as long a clock period on the drawn core. Parallel fingers
 # (same four nets, model, finger width and length) become one device with ng fingers and the summed
-# junction areas, and dummies with all four terminals on one net are dropped; capacitors,
-# resistors and everything else pass through unchanged.
+# junction areas, and dummies with all four terminals on one net are dropped. The node that Magic
+# gives each rppd body joins no device, and signoff ties it down through Rfloat: it is dropped with
+# its capacitors, since the kit's rppd model holds the body's capacitance to the substrate
+# (doc/design-notes.md, "Drawn core and its extraction"). Other capacitors, resistors and
+# everything else pass through unchanged.
 # Usage: tclsh layout/merge_fingers.tcl IN.spice OUT.spice
 
 proc si {text} {
@@ -17,11 +20,30 @@ if {$argc != 2} { puts stderr "usage: tclsh layout/merge_fingers.tcl IN.spice OU
 lassign $argv in out
 set fh [open $in r]; set lines [split [read $fh] \n]; close $fh
 
+# nets that a device names, and nets that signoff ties down because nothing else holds them
+set device_nets {}
+set tied {}
+foreach line $lines {
+    if {[regexp {^X\S+\s+(.*)$} $line -> rest]} {
+        foreach item $rest { if {![string match *=* $item]} { dict set device_nets $item 1 } }
+    } elseif {[regexp {^Rfloat\S*\s+(\S+)\s} $line -> net]} {
+        lappend tied $net
+    }
+}
+set bodies {}
+foreach net $tied { if {![dict exists $device_nets $net]} { dict set bodies $net 1 } }
+
 set kept {}
 set order {}
 set merged 0
 set dropped 0
+set body_caps 0
 foreach line $lines {
+    if {[regexp {^Rfloat\S*\s+(\S+)\s} $line -> net] && [dict exists $bodies $net]} continue
+    if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s} $line -> n1 n2] && ([dict exists $bodies $n1] || [dict exists $bodies $n2])} {
+        incr body_caps
+        continue
+    }
     if {![regexp {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\s+(.*)$} $line -> d g s b model rest]} {
         if {[string match .ends* $line]} {
             foreach key $order {
@@ -63,6 +85,6 @@ foreach line $lines {
 
 file mkdir [file dirname $out]
 set fh [open $out w]
-puts $fh "* [file tail $in] with parallel fingers merged by layout/merge_fingers.tcl: $merged fingers merged, $dropped dummies on one net dropped"
+puts $fh "* [file tail $in] with parallel fingers merged by layout/merge_fingers.tcl: $merged fingers merged, $dropped dummies on one net dropped, [dict size $bodies] resistor body nodes dropped with $body_caps capacitors"
 puts $fh [join $kept \n]
 close $fh

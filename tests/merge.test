@@ -26,7 +26,13 @@ test merge-others {a device with another gate stays apart, and the capacitor pas
     set text [merge merge_fingers.spice]
     list [regexp -line {^XM\d+ a vss b vss sg13_hv_nmos w=5u l=0.45u ng=1 } $text] \
          [regexp -line {^Cw0 a b 1.5e-15$} $text] [regexp -all -line {^XM} $text]
-} -result {1 1 2}
+} -result {1 1 3}
+test merge-body {an rppd body node that joins no device goes with its capacitors; a tied node that a device names stays} -body {
+    set text [merge merge_fingers.spice]
+    list [regexp -all -line {^[^*]\S* .*\mr1\M} $text] [regexp -line {^Cw3 a2 vss 1e-15$} $text] \
+         [regexp -line {^Rfloat1 a2 0 1e15$} $text] [regexp -line {^X4 a b vss rppd } $text] \
+         [regexp {1 resistor body nodes dropped with 2 capacitors} $text]
+} -result {0 1 1 1 1}
 test merge-garbled {a value with an unknown unit fails} -body {
     merge merge_garbled.spice
 } -returnCodes error -match glob -result {*unknown unit*}

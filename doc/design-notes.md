@@ -341,6 +341,27 @@ the long benches equal to the run of 2430922).
    (benches/timing.tcl, fine_edge and fine_after): every corner of both benches then runs to its
    end at reltol 1e-3 (fullscale 513-566 s, powerup 357-920 s a run, eight started at once).
 
+42. **The first CI run of the settings missed four project rows and failed two faults** (clean
+   clone of 9e7ddc5, 2071 s). (a) The settings bench stopped 0.25 us after the first change of
+   the pins (0.300246 ms), as the settings cell's latches flipped, like failure 41: 20 ns corners
+   for 5 us after each change (fine_after) let it run through at tt (506 s). (b) In low power one
+   of the 30 offset samples read -1.25 uV between the offset bench's two windows against +-1
+   (offset_settled_mc_lp): the pairs' larger raw offset (1.8 mV parked, against 1.2 mV in the
+   default) leaves more of the preset's error to settle, with the loop's time constant of about
+   0.3 ms. The windows moved to 0.42-0.56 and 0.56-0.70 ms (seven whole periods each, the same
+   run length): the same sample then reads -0.51 uV (a copy of its run). (c) cmfb_pm_k3 found
+   no crossing at ff_cold: ngspice's own operating-point steps failed and its transient start
+   left C1 at 0.06 V; and at ss_cold the loop gain above 100 Hz was numerical noise (phase
+   margins of 68-91 degrees between settings that give the same loop), from the 1 F injection
+   capacitor. Fix: 1 uF there, and a .nodeset for C1, the CMFB line and the preamplifier's
+   outputs: all 16 runs converge without stepping and read 89.55-89.68 degrees in every setting.
+   (d) fault_plain_chopping's layout put inp and inn on one channel track whose spans then
+   overlapped, so the patched copy's extraction failed LVS (inp shorted to inn) and both of its
+   faults counted as errors; the patch now gives inp a track of its own. (e) The run was over
+   30 minutes: layout/merge_fingers.tcl now drops the rppd body nodes (above, "Drawn core and
+   its extraction"), which took a quarter of each clock period's cost for nothing: the same
+   offset run (lp, sample 10) read -20.1329 against -20.1359 uV in 63.5 s against 83.4 s.
+
 ## Clock-phase logic in the stock flow
 
 Figures of `tclsh flow/run.tcl` (commit d1186fc), the routed block on OpenRCX parasitics:
@@ -499,8 +520,10 @@ Magic gives the body of each rppd strip a node of its own, joined to no device, 
 down through 1e15 Ohm: in the preamplifier drawn in four units that is 66 nodes holding 928.5 fF
 of the cell's 2880.5 fF of wiring capacitance, 712.4 fF of it to vss and 211.2 fF between
 neighbouring strips (read from the extraction of the current layout). The kit's rppd model
-carries the body's capacitance to the substrate itself, so only the coupling between strips,
-whose ends carry neighbouring voltages of one load chain, is left out.
+carries the body's capacitance to the substrate itself, so layout/merge_fingers.tcl drops these
+nodes with their capacitors; only the coupling between strips, whose ends carry neighbouring
+voltages of one load chain, is left out. The nodes cost the solver a quarter of each clock
+period (failure 42).
 
 ## Cost of a clock period
 
