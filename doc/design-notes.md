@@ -598,6 +598,28 @@ in the first of these and 8.4-9.7 min in the second, against 6.8-8.5 min at 2430
 machine's speed, not the benches, made most of the difference. At 4ecfd63 the fullscale and
 powerup runs start at 13.8-17.0 min and the spec check ends at 27.9 min.
 
+
+With the settings (CI run of 9cd4de2 on a clean clone, 2026-12-24, 8 cores, the rppd body nodes
+dropped): .ci/run took 2226 s, of it the spec check 1544 s, the faults 578 s and odelia_core 86 s.
+The spec check's runs took 199.6 CPU-minutes, read from each run folder's file times:
+
+| bench | runs | CPU-minutes | one run |
+|---|---|---|---|
+| offset | 64 (4 corners, 30 samples in the default and 30 in low power) | 69.3 | 56-82 s |
+| fullscale | 4 | 30.7 | 429-497 s |
+| model | 8 (4 default, 4 in low noise) | 26.4 | 107-290 s |
+| powerup | 4 | 21.1 | 283-364 s |
+| tran | 4 | 20.0 | 286-312 s |
+| gain | 12 (lp, ln, k3 at 4 corners) | 15.4 | 68-87 s |
+| settings | 1 | 7.2 | 434 s |
+| the rest (ac, noise, loop gains, block benches) | 200 or so | 9.5 | seconds |
+
+200 CPU-minutes on 8 cores cannot end before 25 minutes, and the faults ran after the spec
+check: fault_plain_chopping and fault_plain_chopping_model rebuild the extraction and run the gain
+and model benches at four corners each (578 s). The first run of the settings (9e7ddc5) took
+2071 s with the body nodes still in, the settings bench stopping early and the faults failing to
+build. Not done yet: runs shortened further (the offset bench is the largest share and already
+as short as its settling allows), and the faults' corners.
 ## Numerical check of the offset's tolerance
 
 Offset bench of the first landing (C1 preset at vcm, before failure 16), mismatch sample 2 at tt
