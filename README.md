@@ -40,10 +40,12 @@ netlists of the other cells, at tt (3.3 V, 27 C), ss_hot (3.0 V, 70 C), ff_cold 
 ss_cold (3.0 V, 0 C); buf_pm and gm2_pm run on the schematic netlists of their cells, cmfb_pm on
 Gm1's schematic with the extracted preamplifier, nonlin on the model, model_gain on the model
 against the whole circuit, and the logic and flow rows on the RTL and its routed layout. "Worst"
-is the figure nearest its limit. That run's odelia verdict was FAIL,
-on the two plain-chopping faults only, now listed in signoff/pending with the noise targets of
-low noise and CI's wall time (2226 s against 30 minutes); every row of the specification below is
-met in every setting. Conditions and every other figure: doc/datasheet.md.
+is the figure nearest its limit. That run's odelia verdict was FAIL, on the two plain-chopping
+faults only, which now stand in signoff/pending with the noise targets of low noise; the next run
+(commit 1bfde9e, the same circuit and benches) ended **SIGNOFF OPEN**, every failure listed, with
+the same figures, and odelia_core SIGNOFF PASS. CI took 2205 s, over its 30 minutes (pending,
+ci_wall_time). Every row of the specification below is met in every setting. Conditions and every
+other figure: doc/datasheet.md.
 
 | row | limit | worst | corner | status |
 |---|---|---|---|---|

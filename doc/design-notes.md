@@ -357,7 +357,12 @@ the long benches equal to the run of 2430922).
    outputs: all 16 runs converge without stepping and read 89.55-89.68 degrees in every setting.
    (d) fault_plain_chopping's layout put inp and inn on one channel track whose spans then
    overlapped, so the patched copy's extraction failed LVS (inp shorted to inn) and both of its
-   faults counted as errors; the patch now gives inp a track of its own. (e) The run was over
+   faults counted as errors; the patch now gives inp a track of its own. The patched copy then
+   builds (CI run of 9cd4de2), but its operating point parked in p2 does not converge at tt and
+   ff_cold in low power (gain bench) and at ff_cold in low noise (model bench): gmin stepping,
+   source stepping and the transient start all fail, with NaN on pop. Where it runs, gain_lp
+   reads 94.14 (ss_hot) and 99.62 (ss_cold) and model_gain_ln -13.6 to +3.3%, far outside, but a
+   run without a value is no catch: both faults stand in signoff/pending. (e) The run was over
    30 minutes: layout/merge_fingers.tcl now drops the rppd body nodes (above, "Drawn core and
    its extraction"), which took a quarter of each clock period's cost for nothing: the same
    offset run (lp, sample 10) read -20.1329 against -20.1359 uV in 63.5 s against 83.4 s.
